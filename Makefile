@@ -1,0 +1,44 @@
+# ufpac: build the drawn cells, write their LEF, and sign them off
+
+SHELL := /bin/bash
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS := $(shell tclsh cells/drawn.tcl)
+STAGE := build/stage
+
+# wall and CPU time of one stage
+define timed
+	@TIMEFORMAT=$$'stage $(1): wall %R s, cpu %U s user + %S s system'; time ( $(2) )
+endef
+
+.PHONY: all lib lef unit test signoff clean
+
+all: lef
+	$(call timed,signoff,signoff run signoff/ufpac.toml)
+
+# Cells are built into a stage folder and moved into lib/ only when every script ran, so a
+# broken script leaves the last complete library in place.
+lib:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 2; }
+	@rm -rf $(STAGE) && mkdir -p $(STAGE)/lib $(STAGE)/lef
+	$(call timed,layouts,$(MAGIC) cells/build.tcl $(STAGE)/lib $(STAGE)/lef $(CELLS) </dev/null >$(STAGE)/magic.log 2>&1 \
+		|| { awk '/^ERROR/ { shown = 1 } shown' $(STAGE)/magic.log >&2; rm -rf $(STAGE); exit 1; })
+	@mkdir -p lib build/lef
+	@rm -f lib/*.mag build/lef/*.lef
+	@mv $(STAGE)/lib/*.mag lib/ && mv $(STAGE)/lef/*.lef build/lef/ && rm -rf $(STAGE)
+
+lef: lib
+	cp build/lef/*.lef lef/
+
+unit:
+	$(call timed,unit tests,tclsh tests/all.tcl)
+
+signoff:
+	$(call timed,signoff,signoff run signoff/ufpac.toml)
+
+test:
+	$(MAKE) unit
+	$(MAKE) lib
+	$(MAKE) signoff
+
+clean:
+	rm -rf build lib

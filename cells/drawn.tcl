@@ -1,0 +1,3 @@
+# Prints the drawn cells of cells/library.tcl, one a line.
+source [file join [file dirname [info script]] library.tcl]
+puts [join [ufpac::drawn_cells] \n]
