@@ -28,4 +28,4 @@ The project needs the `signoff` command, which judges the drawn cells (DRC, abut
 
 ## Tools
 
-The build uses Magic 8.3 with the sky130A tech file from `$PDK_ROOT`, Netgen, ngspice, KLayout and OpenROAD-flow-scripts' sky130hd platform in `$FLOW_HOME` (for the li1 track grid), together with tclsh and tcllib. All of them are used where they are installed, and none is copied into the repository. `.ci/run` installs the Debian packages it needs (tcl, tcllib, make, rsync, git, patch) and stops with a message when one of the EDA tools is missing, since those are not Debian packages here.
+The build uses Magic 8.3 with the sky130A tech file from `$PDK_ROOT`, Netgen, ngspice, KLayout and OpenROAD-flow-scripts' sky130hd platform in `$FLOW_HOME` (for the li1 track grid), together with tclsh. All of them are used where they are installed, and none is copied into the repository. `.ci/run` installs the Debian packages it needs (tcl, make, patch) and stops with a message when one of the EDA tools is missing, since those are not Debian packages here.
