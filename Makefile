@@ -13,7 +13,7 @@ endef
 .PHONY: all lib lef unit test signoff clean
 
 all: lef
-	$(call timed,signoff,signoff run signoff/ufpac.toml)
+	$(MAKE) signoff
 
 # Cells are built into a stage folder and moved into lib/ only when every script ran, so a
 # broken script leaves the last complete library in place.

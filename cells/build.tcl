@@ -12,10 +12,14 @@ proc ufpac::build_cell {root magdir lefdir name} {
     }
     set info [cell_info $name]
     uplevel #0 [list source $script]
-    cell_end [dict get $info ports] [dict get $info directions] [file join $magdir $name]
-    if {$lefdir ne ""} {
-        lef write [file join $lefdir $name.lef]
+    variable nodes
+    foreach node [dict get $info pass_nodes] {
+        if {![dict exists $nodes $node]} {
+            error "pass node $node of cells/library.tcl has no label in the layout"
+        }
     }
+    cell_end [dict get $info ports] [dict get $info directions] [file join $magdir $name]
+    lef write [file join $lefdir $name.lef]
 }
 
 # Magic passes its own options and the script's name ahead of the script's arguments.
@@ -25,12 +29,7 @@ if {[llength $arguments] < 3} {
     exit 2
 }
 set magdir [file normalize [lindex $arguments 0]]
-set lefdir [lindex $arguments 1]
-if {$lefdir ne "-"} {
-    set lefdir [file normalize $lefdir]
-} else {
-    set lefdir ""
-}
+set lefdir [file normalize [lindex $arguments 1]]
 foreach name [lrange $arguments 2 end] {
     if {[catch {ufpac::build_cell $root $magdir $lefdir $name} message]} {
         puts stderr "ERROR building $name: $message\n$::errorInfo"

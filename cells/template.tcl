@@ -201,16 +201,26 @@ proc ufpac::snap {value} {
 
 # drawing
 
+# The rectangle of a square of side size centred at x y.
+proc ufpac::centred {x y size} {
+    set half [expr {$size / 2.0}]
+    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
+
+proc ufpac::place_box {rect} {
+    lassign $rect x1 y1 x2 y2
+    box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+}
+
 # Magic's commands are called by their ::magic:: names, because the global paint returns an
 # error with no message when it is called from inside a proc.
 proc ufpac::paint {layer x1 y1 x2 y2} {
-    box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    place_box [list $x1 $y1 $x2 $y2]
     ::magic::paint $layer
 }
 
 proc ufpac::square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    paint $layer {*}[centred $x $y $size]
 }
 
 proc ufpac::cell_begin {name sites} {
@@ -430,9 +440,7 @@ proc ufpac::cell_end {ports directions path} {
                 if {![dict exists $pins $port]} {
                     error "cell $cell: port $port has no pin"
                 }
-                lassign [dict get $pins $port] x y
-                set half [expr {$contact / 2.0}]
-                set rect [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+                set rect [centred {*}[dict get $pins $port] $contact]
                 set layer li; set use signal
                 if {![dict exists $directions $port]} {
                     error "cell $cell: port $port has no direction"
@@ -440,8 +448,7 @@ proc ufpac::cell_end {ports directions path} {
                 set class [dict get $directions $port]
             }
         }
-        lassign $rect x1 y1 x2 y2
-        box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+        place_box $rect
         label $port c $layer
         port make $index
         port use $use
@@ -457,9 +464,7 @@ proc ufpac::cell_end {ports directions path} {
     }
 
     dict for {name place} $nodes {
-        lassign $place x y
-        set half [expr {$contact / 2.0}]
-        box [fmt [expr {$x - $half}]]um [fmt [expr {$y - $half}]]um [fmt [expr {$x + $half}]]um [fmt [expr {$y + $half}]]um
+        place_box [centred {*}$place $contact]
         label $name c li
     }
 

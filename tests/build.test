@@ -59,4 +59,14 @@ test build-broken-no-stage {no half-built stage is left behind} -body {
     file exists [file join $copy build stage]
 } -result 0
 
+test build-missing-pass-node {a pass node without its label stops the build} -setup {
+    exec patch -d $copy -p1 -R -i [file join $here faults broken_cell_script.patch]
+    exec patch -d $copy -p1 -i [file join $here faults missing_pass_node.patch]
+} -body {
+    lassign [make_in_copy lib] status output
+    list [expr {$status != 0}] \
+        [string match "*ERROR building tgmux2_1: pass node M of cells/library.tcl has no label in the layout*" $output] \
+        [expr {[library_state] eq $before}]
+} -result {1 1 1}
+
 cleanupTests
