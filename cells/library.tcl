@@ -33,7 +33,7 @@ namespace eval ufpac {
             kit_sites 5
             row_bound 5
             target 5
-            drawn 0
+            drawn 1
         }
         ptxnor2_1 {
             function "Y = !(A ^ B)"
@@ -44,7 +44,7 @@ namespace eval ufpac {
             kit_sites 7
             row_bound 7
             target 7
-            drawn 0
+            drawn 1
         }
         lat_tg_1 {
             function "Q follows D while GATE is high"

@@ -2,12 +2,16 @@
 
 ufpac is a small pass-transistor standard-cell library for SKY130 (sky130A) and a QA kit for such cells, written in Tcl for Magic 8.3. The cells sit on the sky130_fd_sc_hd unithd site, so they abut the kit's own cells in any hd row. Each cell is drawn by a Magic Tcl script on a shared row template (`cells/template.tcl`), and its ports, pass nodes and kit counterpart are listed once in `cells/library.tcl`. The schematics in `spice/` are hand-written CDL and are never derived from the layout.
 
-Transmission gates and pass devices give the muxes and XORs fewer devices than their static CMOS counterparts, and every output is restored by an inverter. The first two cells are drawn.
+Transmission gates and pass devices give the muxes and XORs fewer devices than their static CMOS counterparts, and every output is restored by an inverter. The four central cells are drawn.
 
 | cell | function | width (sites) | kit counterpart (sites) |
 |---|---|---|---|
 | tgmux2_1 | X = S ? A1 : A0 | 8 | sky130_fd_sc_hd__mux2_1 (9) |
 | ptxor2_1 | X = A ^ B | 7 | sky130_fd_sc_hd__xor2_1 (7) |
+| gdiand2_1 | X = A & B | 5 | sky130_fd_sc_hd__and2_1 (5) |
+| ptxnor2_1 | Y = !(A ^ B) | 7 | sky130_fd_sc_hd__xnor2_1 (7) |
+
+`doc/cells/gdiand2_1.md` gives that cell's circuit and the runs that chose it, and the other cells get their pages with the characteriser. `doc/design_review.rst` keeps the findings raised against the plan and what became of each.
 
 ## Commands
 
