@@ -1,9 +1,169 @@
 Design review
 =============
 
-This page keeps the findings that were raised against the plan and what became of each. The
-first review's findings (R1 to R9 in the design review of the plan) get their table here when
-the four central cells are drawn. The second review's cases are below.
+This page keeps the findings raised against the plan in its three reviews and what became of
+each. Each finding has one row with the failing case and its figures, the severity the review
+gave it, the fix or the reason there is none, and the test or run that covers it. Where that test
+or run belongs to a part that is not built yet, the row names the part and the rows of
+``signoff/pending`` that hold it open.
+
+Four cells are drawn (tgmux2_1, ptxor2_1, gdiand2_1 and ptxnor2_1). They pass signoff's drawn
+checks (drc, abutment, lvs, pex, lef, original) and its logic check in every CI run. The QA kit's
+commands, the fault generator and matrix, the characteriser and Liberty, the swing benches, the
+routed block and its study, the kit survey and the kit comparison are not built yet.
+
+The second review's cases, and the choice of gdiand2_1's circuit after the third, were simulated
+with short ngspice decks in ``doc/review/``. Each deck runs from the repository's root as
+``ngspice -b doc/review/NAME.sp``, with the sky130A models from ``$PDK_ROOT`` and one thread, and
+prints the figures quoted below.
+
+First review
+------------
+
+The first review read the requirements and the plan before any design work. Its findings concern
+the row template, the QA kit's commands, the widths and the budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 28 20 14
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - Held open by
+   * - R1. Implants were upside down and could not be painted. The plan put nsdm over the upper
+       half of the cell and psdm over the lower half, while the kit's inv_1 has nsdm from
+       y = -0.19 to 1.015 um, psdm from 1.355 to 2.91 um and hvtp from 1.25 to 2.72 um. A kit
+       inverter copy with the plan's halves as mask hints failed drc (nsdm_psdm_overlap, licon.7,
+       psd.10b) and lvs. Magic has no paint type for nsdm, psdm or areaid.standardc, and without
+       FIXED_BBOX ``lef write`` gave the inverter a size of 1.760 by 3.200 um.
+     - High
+     - The template sets FIXED_BBOX and the MASKHINTS_NSDM, MASKHINTS_PSDM, MASKHINTS_HVTP and
+       MASKHINTS_NPC properties at the kit's heights and paints no implant. It draws scnmos and
+       scpmoshvt devices, and scpmos for a standard-threshold pass PMOS.
+     - signoff's drc and abutment checks and the lef check's size item, on the four drawn cells
+       in each CI run. The layout suite (``tests/layout.magic.tcl``) reads FIXED_BBOX, each mask
+       hint, the device types and the LEF size back from a test cell's saved files.
+     - None.
+   * - R2. The grid and wells commands looked for nsdm, psdm and areaid.standardc in Magic's
+       paint, where they do not exist, so each good cell would fail. A rule of no break in nsdm
+       or psdm across an abutment also fails beside sky130_fd_sc_hd__tapvpwrvgnd_1, whose
+       implants are reversed (psdm at y = 0.19 to 0.975 um), although drc passes that junction.
+     - High
+     - grid and wells read the layers that Magic generates for GDS. The implant rule is
+       coverage. Each point of a junction edge from y = -0.19 to 2.91 um must be covered by nsdm
+       or psdm on both sides. Widths and notches are left to drc.
+     - Not built yet. The wells command's test cases will carry it, with a good cell beside the
+       tap, which must pass, and one case for each kind of implant break.
+     - ``release:ufpac:grid``, ``release:ufpac:wells``
+   * - R3. The nwell_gap fault opened no gap. A neighbour's nwell reaches 0.19 um past its
+       boundary, so pulling our left edge back from -0.19 to -0.09 um still overlaps a tap by
+       0.28 um and our mirror by 0.18 um. A kit inverter copy with that edit passed drc,
+       abutment, lvs and lef. The fault would miss in all 10 cells, and the matrix could reach
+       at most 50 of 60 (83 %) against its 95 % row.
+     - High
+     - The fault is defined by the gap it leaves. It moves the nwell's left edge to
+       x = 0.29 um, 0.1 um past a neighbour's overhang. The just-past-limit test case puts the
+       edge at x = 0.195 um.
+     - Not built yet. The nwell_gap ``[[fault]]`` entry on tgmux2_1 comes with the wells
+       command, whose tests put the edge at 0.195 um and at 0.19 um. The fault matrix carries
+       the fault over all cells.
+     - ``release:fault:nwell_gap``, ``release:ufpac:wells``, ``release:study:fault_matrix``,
+       ``ufpac:spec:*``
+   * - R4. A single hvt pass PMOS cannot meet the swing rule at ss. In gdiand2_1 with A = 0 the
+       PMOS passes a low. At ss (1.60 V, 100 C) pfet_01v8_hvt gives a low of 0.629 V and
+       nfet_01v8 a high of 1.018 V. That span of 0.389 V cannot clear the restoring inverter's
+       threshold (0.719 to 0.764 V for the sizes tried) by 0.2 V on both sides. gdior2_1 and
+       gdimux2_1 share the case.
+     - High
+     - A GDI cell may use a standard-threshold pfet_01v8 pass device (a low of 0.389 V at ss),
+       with the hvtp hint cut round it, and its pull-ups stay pfet_01v8_hvt. T3 showed that this
+       alone still misses the margin at the 2 ns sample. gdiand2_1 avoids the case altogether,
+       because its GDI cell has its PMOS side on VPWR (see T3), so all its PMOS are hvt and it
+       needs no hvtp cut.
+     - The runs ``t3_gdiand2_ss.sp`` and ``t3_gdiand2_tt.sp`` repeat the case on the plan's GDI
+       AND with a standard pass PMOS. At ss its highest low is 0.653 V 2 ns after 11 to 00,
+       0.067 V under the 0.719 V threshold. The swing benches' rows at tt and ss on each GDI
+       node, and the hand check of one node, are not built yet.
+     - ``ufpac:spec:*``, ``release:study:swing_hand_check``, ``release:cell:gdior2_1``,
+       ``release:cell:gdimux2_1``
+   * - R5. Characterisation would cost about 107 minutes on 2 cores. A delay must be that of the
+       slowest side state, and the library has 101 side states and the kit counterparts 91
+       (tgmux4_1 and mux4_1 have 64 each). At 49 points per table and both corners that is
+       18,816 transients. On ``signoff extract`` netlists a model load takes 4.4 s and a point
+       with both edges 0.32 to 0.70 s, about 12,800 core-seconds in all.
+     - High
+     - A pre-scan at the four corner points of each table picks the slowest state, and only
+       that state is swept. XOR-type arcs are split by ``when``. Kit counterparts are
+       characterised at the 3 by 3 points that the comparison uses. The budget is kept in
+       core-minutes (100 in all, 45 for characterisation), and each stage prints its wall and
+       CPU time.
+     - In part. ``make test`` prints the wall and CPU time of each stage it has (unit tests,
+       layouts and LEF, signoff). The characterisation stage, and the characteriser test with
+       two side states of unequal delay given in both orders, come with the characteriser.
+     - ``release:view:liberty``, ``ufpac:liberty:*``, ``ufpac:arcs:*``,
+       ``release:study:kit_comparison``
+   * - R6. Six width targets were below what the circuits need. A lower bound on one device row
+       (0.135 um from diffusion to each edge, 0.17 um contacts with 0.04 um enclosure and 0.05 um
+       to the gate, 0.15 um poly, 0.27 um between strips, an Euler trail of each row's diffusion
+       graph) gives 1.36 um for the kit's 1.38 um nand2_1. It gives 8 sites for tgmux2_1 (target
+       7), 7 for the XOR cells (target 6), 5 for gdiand2_1 and gdior2_1 (target 4) and 9 for
+       cplxor2_1 (target 7).
+     - High
+     - Targets come from the bound, and ``cells/library.tcl`` holds each cell's bound and
+       target. The XOR cells and the GDI AND and OR can at best equal the kit's width, so their
+       datasheets make their case on delay, energy or input capacitance. The locked area goals
+       are the kit's areas, except for cplxor2_1, whose goal is its 9-site bound.
+     - signoff's goals check judges each drawn cell's area against its locked goal in each CI
+       run. The goals of the six cells not drawn yet stand open.
+     - ``ufpac:goals:*``
+   * - R7. Port order was set in three places. The template drew and labelled the rails before
+       the pins, so Magic numbered VGND 1 and VPWR 2, and a CDL in the kit's order
+       (A0 A1 S VGND VNB VPB VPWR X) then fails signoff's lvs port_order item. Stating the order
+       in the configuration instead would leave the ``.mag`` order as it was, and a bench built
+       from ``CELL.order`` would drive A0 from VGND on the extracted netlist.
+     - Medium
+     - Each cell has one port order, in the kit's convention, in ``cells/library.tcl``. The
+       template creates the labels in that order and the CDL's ``.subckt`` line uses it. Benches
+       and the characteriser take the order from the ``.subckt`` line of the netlist they
+       simulate, and the ports command's ``CELL.order`` is a check against that line.
+     - signoff's lvs port_order item on the four drawn cells in each CI run, and the layout
+       suite's two port-order cases, which build a test cell in two orders and read the order
+       back from the ``.mag``. The bench-generator test with a permuted ``.subckt`` line comes
+       with the swing benches.
+     - ``ufpac:spec:*``, ``release:ufpac:ports``
+   * - R8. The kit survey and the fault matrix overran their budgets. Each one-cell ``signoff``
+       start costs 2 to 3 s before any check. lef over 437 kit cells took 7.9 to 11 minutes on
+       2 cores against a 5-minute stage, and the matrix running six commands on 60 copies took
+       10 to 17 minutes against 8. Nine sky130_ef_sc_hd files in the kit's mag folder have no
+       MACRO in the fd LEF, and signoff gives an error on each, so a plain ``lib/*`` over that folder
+       fails.
+     - Medium
+     - lvs and lef run one configuration for a glob of cells (abut runs one per cell after T5).
+       The survey runs ports, grid and wells over each fd cell with a MACRO, and lef, lvs and
+       abut over a fixed list of 40, with ``make survey-all`` for the rest. Its report says
+       which cells each command covered. The matrix shares one signoff run per copy among lef,
+       lvs and abut, and runs it only where the cheap commands missed and on the tgmux2_1 row.
+     - Not built yet. The survey and the matrix will print their stage times through
+       ``make test``, and the survey report lists each cell not run with the reason.
+     - ``release:study:kit_survey``, ``release:study:fault_matrix``, ``release:ufpac:lvs``,
+       ``release:ufpac:lef``
+   * - R9. Kit-derived layouts are judged as the kit's original GDS. A kit ``.mag`` carries
+       GDS_FILE, GDS_START and GDS_END, and Magic then writes the kit's original bytes. A nand2_1
+       copy with A and B exchanged passed the lvs match item (its port_order item failed), and
+       with the three properties deleted it failed lvs. The plan's known risk of an LVS blind to
+       the swap came from such a copy. An edited kit copy would be judged by ports, grid and
+       wells on its paint but by lef, lvs and abut on the original bytes.
+     - Medium
+     - A cell outside ``$PDK_ROOT`` that carries these properties is judged from a scratch copy
+       without them, and the report says so. The known risk was removed, and the S and A0
+       exchange was run on tgmux2_1, which carries no such property.
+     - The select_swapped run on tgmux2_1, made once outside CI. With S and A0 exchanged, lvs
+       fails on the device terminals of both ports and the port_order item passes. The ports or
+       lvs test case on an edited kit copy comes with those commands, and the ``[[fault]]``
+       entry with the lvs command.
+     - ``release:fault:select_swapped``, ``release:ufpac:lvs``, ``release:ufpac:ports``
 
 Second review
 -------------
@@ -11,70 +171,200 @@ Second review
 The second review raised five cases by reading the plan and the specification. Each was checked
 with the shortest ngspice run that shows it, one block at one corner, on schematic-level circuits
 with the sizes of the plan's starting circuits (pass devices 0.42 um, restoring inverter N 0.42 /
-P 0.42, output inverter N 0.65 / P 1.0, L 0.15 um, bodies on the rails). The decks are in
-``doc/review/`` and run from the repository's root as ``ngspice -b doc/review/NAME.sp``. None of
-the parts that these cases concern (swing benches, the characteriser, energy, the GDI cells, the
-block study) is built yet, so each case stands as a rule for the part that will carry it, and is
-held open by the pending rows named in the table.
+P 0.42, output inverter N 0.65 / P 1.0, L 0.15 um, bodies on the rails). The plan was then checked
+against the way signoff re-simulates our Liberty. The rules first written for S2 and
+S3 would have failed the arcs check, and the rows below give the rules that replaced them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 32 30 24
+   :widths: 30 8 28 20 14
 
-   * - Case
-     - What the run shows
-     - Rule for the part
+   * - Finding
+     - Severity
+     - Fix
+     - Covered by
      - Held open by
-   * - S1. A swing bench that drives each vector once can miss a degraded level.
-     - Holds in part. In a GDI AND at ss driven 00, 01, 10, 11 once, the highest low of the
-       pass node reads 0.381 V with an hvt pass PMOS. Driven through every ordered pair, it reads
-       0.726 V 10 ns after 11 to 00, and X is still high there. With a standard-threshold pass
-       PMOS the pairs give 0.531 V and X is low. In a GDI OR the once-each order reads a lowest
-       high of 1.60 V, against 0.971 V 10 ns after 00 to 10. The low is still moving at 10 ns
-       (0.627 V at 100 ns), so it has no single stopping level. Run
-       ``s1_gdi_swing_order.sp``.
-     - Each swing bench drives every ordered pair of input vectors, so every pass device must
-       move its node from the opposite level, and samples the node at a fixed, stated settling
-       time after each change. It never reads an operating point.
-     - ``ufpac:spec:*``, ``release:cell:gdiand2_1``, ``release:cell:gdior2_1``
-   * - S2. Liberty taken with ideal sources on diffusion inputs is optimistic, and no row bounds
-       the error.
-     - Holds. In tgmux2_1 at tt (A0 = 0, A1 = 1, S rising, 5 fF on X) the S to X delay is
+   * - S1. A swing bench that drives each vector once can miss a degraded level. The case holds
+       in part. A GDI AND at ss driven 00, 01, 10, 11 once reads a highest low of 0.381 V with an
+       hvt pass PMOS, because the PMOS never has to pull the node down. Driven through every
+       ordered pair, the node reads 0.726 V 10 ns after 11 to 00, and X is still high. With a
+       standard-threshold pass PMOS the highest low falls from 0.647 V at 2 ns to 0.531 V at
+       10 ns, and X is low. In a GDI OR the once-each order reads a lowest high of 1.60 V,
+       against 0.971 V 10 ns after 00 to 10. Deck ``s1_gdi_swing_order.sp``.
+     - High
+     - Each swing bench drives every ordered pair of input vectors as one sequence, so each pass
+       device moves its node from the opposite level, and samples the node 2 ns after each
+       change. It does not read an operating point. 2 ns is more than ten times the slowest
+       delay we expect at ss, and a node that is still moving then fails its row.
+     - The runs that chose gdiand2_1's circuit (``t3_gdiand2_ss.sp`` and ``t3_gdiand2_tt.sp``)
+       sample this way, through all 12 ordered pairs. The swing benches, and the generator test
+       that a two-input cell gets all 12 ordered pairs, are not built yet.
+     - ``ufpac:spec:*``, ``release:cell:gdior2_1``, ``release:cell:gdimux2_1``
+   * - S2. Diffusion inputs driven by real cells are slower than an ideal-source table. The case
+       holds. In tgmux2_1 at tt (A0 = 0, A1 = 1, S rising in 50 ps, 5 fF on X) S to X takes
        133.8 ps with ideal sources and 147.4 ps with A0 and A1 each driven by a kit
-       sky130_fd_sc_hd__inv_1, 10 % more. A1 droops to 1.487 V meanwhile. Run
+       sky130_fd_sc_hd__inv_1, 10 % more, because A1's driver must charge the pass node (A1
+       droops to 1.487 V). OpenSTA cannot add this to the S to X arc. Deck
        ``s2_diffusion_driver.sp``.
-     - The characteriser drives every diffusion input, switching or held, through the weakest
-       kit driver that the datasheet allows. The block study compares OpenSTA with ngspice on a
-       select path as well as a diffusion path, and its difference gets a spec row when the study
-       is built.
-     - ``release:view:liberty``, ``release:study:sta_against_spice``
-   * - S3. Energy from the supplies misses what a pass cell draws through its input pins.
-     - Holds, at 8.5 fJ rather than 10 fJ. In tgmux2_1 at tt with A0 = 0 and A1 = 1 held, one
-       select cycle takes 32.9 fJ from VPWR and 8.5 fJ from the A1 source, 21 % of the total.
-       The pass node behaves as 2.63 fF. With kit drivers on A0 and A1 the same 8.2 fJ comes from
-       the drivers' own supply. Run ``s3_input_pin_energy.sp``.
-     - Internal energy integrates every source, held input pins included, and assigns it to the
-       switching pin, less the load's energy and what that pin's Liberty capacitance already
-       counts. Kit counterparts are treated the same way.
-     - ``ufpac:arcs:*``, ``release:study:kit_comparison``
+     - High
+     - The characteriser drives every input, switching or held, with ideal sources, as signoff's
+       arcs check does when it re-simulates each arc. That check allows 5 % or 2 ps, and a table
+       taken through inv_1 drivers would miss it by about 10 %. The driver effect is bounded by
+       the routed block's study instead. ngspice on an extracted select path and an extracted
+       diffusion-input path, each driven by kit cells, must stay within 10 % of OpenSTA's delay,
+       as a spec row at tt and ss. Each datasheet states the weakest driver its diffusion inputs
+       were simulated with and what it costs. This replaces the earlier rule of characterising
+       through kit drivers.
+     - Not built yet. The arcs check judges the ideal-source tables once the characteriser
+       writes Liberty, and the routed block's study carries the spec row.
+     - ``release:view:liberty``, ``ufpac:arcs:*``, ``ufpac:routed:*``,
+       ``release:study:sta_against_spice``, ``ufpac:spec:*``, ``release:view:datasheets``
+   * - S3. Energy from the supplies misses what a pass cell draws through its held inputs. The
+       case holds. In tgmux2_1 at tt with A0 = 0 and A1 = 1 held, one select cycle takes
+       32.9 fJ from VPWR and 8.5 fJ from A1's source, 21 % of the total, and the pass node
+       behaves as 2.63 fF. With kit drivers on A0 and A1, 8.2 fJ comes from the drivers' supply.
+       A1 does not switch, so neither its pin capacitance nor its driver's Liberty counts that
+       charge. Deck ``s3_input_pin_energy.sp``.
+     - Medium
+     - Liberty's internal energy is each pin's rise plus fall energy from the supplies, less
+       leakage and the load's CV², as signoff's arcs check defines it. The all-source definition
+       first written for this case broke that check's band on diffusion inputs (T2). The energy
+       from all sources, held inputs included, is a datasheet and kit-comparison figure. It is
+       measured the same way for the kit counterparts and checked by a second simulation.
+     - Not built yet. The arcs check's energy items judge the Liberty figure, and the kit
+       comparison carries the all-source figure and its second-simulation check.
+     - ``release:view:liberty``, ``ufpac:arcs:*``, ``release:study:kit_comparison``,
+       ``release:view:datasheets``
    * - S4. A GDI delay depends on the pass node's history, which the side-state scan does not
-       vary.
-     - Smaller than stated. In a GDI mux at ss with S = 1, A1 falling after A1 rose gives
-       108.2 ps to the restoring inverter's output, starting from 0.963 V. Starting from a node
-       lifted by the PMOS (and pushed to 1.80 V when S rose) gives 122.2 ps, 1.13 times as
-       long, not several times. Run ``s4_gdi_history_delay.sp``.
-     - The 13 % is more than the 5 % that signoff's arcs check allows, so for each GDI arc the
-       characteriser presets the pass node to its full and to its degraded level through legal
-       input sequences and keeps the slower delay.
-     - ``release:cell:gdimux2_1``, ``release:view:liberty``
-   * - S5. No row holds the 0.2 V margin between a pass node and the restoring inverter's
-       threshold.
-     - Holds in principle. At ss the threshold of an N 0.42 / P 0.42 hvt inverter is 0.719 V,
-       0.671 V with the NMOS at 0.84 um and 0.651 V at 1.26 um. Against the stated levels of
-       0.39 V and 1.02 V every size keeps 0.2 V, but against the 0.531 V low that S1 measured
-       10 ns after a change the margin falls to 0.188, 0.140 and 0.120 V. Run
-       ``s5_threshold_margin.sp``.
-     - Each swing bench measures its restoring inverter's threshold on the extracted netlist in
-       the same session, and spec rows hold threshold minus highest low and lowest high minus
-       threshold to at least 0.2 V at ss.
+       vary. The case is smaller than stated. In a GDI mux at ss with S = 1, A1 falling after A1
+       rose starts from 0.963 V and takes 108.2 ps to the restoring inverter's output. From a
+       node lifted by the PMOS (and pushed to 1.80 V when S rose) it takes 122.2 ps, 1.13 times
+       as long rather than several times. Deck ``s4_gdi_history_delay.sp``.
+     - Medium
+     - A GDI cell is built so that its pass node has one history. gdiand2_1 drives M to a rail
+       in every state (T3), and the plan's other GDI cells start with a keeper. The
+       characteriser runs each GDI arc from the node's full and its degraded level, reached
+       through legal input sequences. Where the two delays differ by more than the arcs check's
+       5 % or 2 ps, the circuit is changed (the keeper resized), because one table can match
+       only one of them. Otherwise the slower delay is tabled.
+     - Not built yet. The characteriser test with two histories of unequal delay, given in both
+       orders, comes with the characteriser, and the arcs check then judges each GDI arc.
+     - ``release:view:liberty``, ``ufpac:arcs:*``, ``release:cell:gdior2_1``,
+       ``release:cell:gdimux2_1``
+   * - S5. No row held the 0.2 V margin to the restoring inverter's threshold. At ss an
+       N 0.42 / P 0.42 hvt inverter switches at 0.719 V, at 0.671 V with the NMOS at 0.84 um and
+       at 0.651 V with it at 1.26 um. Against the 0.531 V low that S1 measured 10 ns after a
+       change, the margin falls from 0.188 V to 0.140 V and 0.120 V while the node levels barely
+       move, so rows on the levels alone would still pass. Deck ``s5_threshold_margin.sp``.
+     - High
+     - Each swing bench also measures the switching threshold of each restoring inverter on the
+       extracted netlist in the same session. Spec rows hold threshold minus highest low, and
+       lowest high minus threshold, to at least 0.2 V at ss, and report both at tt.
+     - The runs ``t3_gdiand2_ss.sp`` and ``t3_gdiand2_tt.sp`` measure each candidate's restoring
+       inverter threshold in the same session as its levels. The margin rows on each pass node at
+       tt and ss come with the swing benches.
      - ``ufpac:spec:*``
+
+Third review
+------------
+
+The plan was changed after the second review. The QA kit moved ahead of characterisation, and
+the plan gained abut's own array, cut layers in lef, ideal-source characterisation, all-source
+energy and sampling 2 ns after each change. One reviewer who had no part in these changes read
+the requirements and the changed plan, probed each point with the tools, and stopped at five
+faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 28 20 14
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - Held open by
+   * - T1. abut's own 3 by 3 array failed each tapless cell and duplicated signoff's array. A
+       3 by 3 array of tgmux2_1 with mirrored rows and columns and no taps gave 74 Magic errors
+       (nwell.4, LU.2, LU.3), as did ptxor2_1, and none with sky130_fd_sc_hd__tapvpwrvgnd_1 at
+       both ends of each row. The kit's ``sky130A_mr.drc`` runs its rule groups only with
+       ``-rd feol=1 -rd beol=1``. signoff's abutment check already lays each cell beside itself
+       in every flip, in flipped rows above and below, and beside kit cells, between taps.
+     - High
+     - abut runs signoff's drc and abutment on the cell and builds no array itself. Its
+       report states which of the eight neighbour positions of a 3 by 3 mirrored array
+       signoff's placed array gives the cell. A missing position gets a ``tool:`` row, and an
+       array framed by taps stands in for it, run with Magic's full DRC and with the KLayout
+       deck with both switches.
+     - signoff's drc and abutment checks, which abut will run, pass on the four drawn cells in
+       each CI run. abut on the four central cells, and its count of neighbour positions, are
+       not built yet.
+     - ``release:ufpac:abut``
+   * - T2. The all-source energy broke the arcs check's band on diffusion inputs. In tgmux2_1 at
+       tt with 4 fF, S = 0 and A1 = 0, A0 is ramped in 0.1 ns. The supplies give 32.2 fJ for
+       rise plus fall, so signoff's figure is 32.2 fJ less 13.0 fJ of load, 19.2 fJ. A0's source
+       gives a net 6.0 fJ, and subtracting A0's Liberty capacitance energy of 17.4 fJ left
+       7.8 fJ, 2.47 times below signoff's figure against a band of 1.35. No transition tried
+       passed (1.43 to 4.43).
+     - High
+     - Liberty carries the energy from the supplies, less leakage and the load's CV², as
+       signoff defines it. The all-source energy of S3 is a datasheet and kit-comparison figure,
+       measured the same way for the kit counterparts and checked by a second simulation.
+     - Not built yet. The arcs check's energy items judge the Liberty figure once the
+       characteriser writes it. The second-simulation check of one all-source figure comes with
+       the kit comparison.
+     - ``release:view:liberty``, ``ufpac:arcs:*``, ``release:study:kit_comparison``,
+       ``release:view:datasheets``
+   * - T3. At the 2 ns sample the single-device GDI node misses the 0.2 V margin. A GDI AND
+       schematic at ss (nfet 0.42, standard pfet 0.42, bodies on the rails, 0.42/0.42 hvt
+       restoring inverter with a threshold of 0.719 V) reads 0.879 V 2 ns after A rises (margin
+       0.160 V) and 0.670 V 2 ns after A falls (margin 0.049 V). A 0.65/1.0 restoring inverter
+       gives margins of 0.10 V and 0.03 V, and doubled pass devices still leave a low of
+       0.634 V. The levels of 0.39 V and 1.02 V are reached only after about a microsecond,
+       through subthreshold current. Our S1 deck, with the same devices, reads 0.647 V and
+       0.872 V at 2 ns (margins 0.072 V and 0.153 V).
+     - High
+     - The plan's fix is a keeper, a weak feedback inverter from the restoring inverter's
+       output back to the pass node. For gdiand2_1 it does not work. The NMOS passing B's high
+       has too little overdrive near the threshold to overcome any keeper, and even one of
+       L 4 um holds the node at 0.621 V at ss, below the 0.719 V threshold, so X is wrong after
+       three changes. The widest pass devices the rows hold reach a margin of 0.108 V without a
+       keeper, and a PMOS keeper sourced from A, which lets go when A falls, reaches 0.140 V.
+       The worst delays of both are about 1 ns. gdiand2_1 therefore puts its GDI cell's PMOS
+       side on VPWR and its NMOS side on BB, so the pass node M carries !(A & B) and one
+       inverter gives X. A pull-up on B supplies the one high the NMOS would
+       pass weakly. M swings rail to rail, with margins of 0.733 V and 0.867 V at ss, in seven
+       devices on 5 sites. gdior2_1 and gdimux2_1 still start with a keeper, and their own
+       runs decide.
+     - The runs ``t3_gdiand2_ss.sp`` and ``t3_gdiand2_tt.sp`` compare seven candidates, among
+       them the plan's circuit with keepers of L 1 um and 4 um, and the kit's and2_1. They drive
+       every ordered pair of input vectors, sample the pass node 2 ns after each change and
+       measure each restoring inverter's threshold. ``doc/cells/gdiand2_1.md`` gives the
+       figures. The swing and margin rows of each GDI node come with the swing benches.
+     - ``ufpac:spec:*``, ``ufpac:goals:*``, ``release:cell:gdior2_1``,
+       ``release:cell:gdimux2_1``
+   * - T4. A rule that each layout cut is in the LEF failed each LEF that Magic writes.
+       tgmux2_1's layout has 32 mcon tiles and its Magic-written LEF has none, while signoff's
+       lef check passes it. 22 of the kit's 437 cells also have layout cuts that the flow's
+       merged LEF lacks.
+     - Medium
+     - lef reports missing cuts as a separate, labelled finding and does not fail on them. Our
+       build still adds the mcon cuts to our LEF, because the router must see them, and a test
+       checks them. A cut that causes a routing error is caught by the DRC of the routed
+       block.
+     - Not built yet. Our LEF files are written by Magic's ``lef write`` and carry no mcon cuts
+       so far. The build step that adds them, its test that our LEF lists each mcon of the
+       layout, and the lef test on a Magic-written LEF without cuts (PASS with the finding) come
+       with the lef command. The routed block's DRC comes with the block.
+     - ``release:ufpac:lef``, ``ufpac:routed:*``
+   * - T5. In a glob run, abut could not give each cell its own verdict. In a two-cell
+       configuration with a faulty ptxor2_1, signoff names the abutment items by row height and
+       rule (``rows_2.72um/nwell.2a``), not by cell, and lists only the first three places. A
+       40-cell kit batch laid 500 of 3,560 junctions, so 86 % were not checked.
+     - Medium
+     - abut runs one configuration per cell. lvs and lef, whose items are named by cell, still
+       run one configuration for a glob. The survey states the count of junctions laid for each
+       cell.
+     - Not built yet. The abut test with a glob of a good and a faulty cell, which must give
+       PASS and FAIL, comes with the abut command, and the junction counts come with the
+       survey.
+     - ``release:ufpac:abut``, ``release:study:kit_survey``
