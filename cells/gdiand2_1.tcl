@@ -28,11 +28,9 @@ ufpac::paint li 1.525 2.40 1.695 2.72
 # output's N diffusion and 0.235 um from its P diffusion, and M's gate contact shares it. Both
 # B contacts take their li sideways only, which leaves room below for M's li to rise to metal1.
 ufpac::paint poly 0.395 0.995 0.545 1.935
-ufpac::paint poly 0.335 0.995 0.605 1.325
-ufpac::square pc 0.47 1.16 0.17
+ufpac::polycut 0.47 1.16
 ufpac::paint poly 1.235 0.785 1.385 1.935
-ufpac::paint poly 1.175 0.995 1.445 1.325
-ufpac::square pc 1.31 1.16 0.17
+ufpac::polycut 1.31 1.16
 ufpac::paint li 0.305 1.075 1.475 1.245
 ufpac::pin B 2 3
 
@@ -55,8 +53,7 @@ ufpac::paint li 0.595 0.30 0.765 0.89
 ufpac::licon1 0.68 0.805
 ufpac::licon1 1.10 2.225 h
 ufpac::paint poly 1.755 0.885 1.905 1.485
-ufpac::paint poly 1.695 0.995 1.965 1.325
-ufpac::square pc 1.83 1.16 0.17
+ufpac::polycut 1.83 1.16
 ufpac::paint li 1.645 1.075 1.995 1.245
 ufpac::licon1 1.73 1.16
 ufpac::paint metal1 0.61 0.66 0.75 2.34

@@ -342,21 +342,31 @@ proc ufpac::strip_at {kind y1 y2 items} {
     }
 }
 
-# Poly contact centred at x y. The 0.08 um enclosures of poly and li run along axis
-# (v: above and below, h: left and right).
-proc ufpac::polycon {x y {axis v}} {
+# Poly contact cut centred at x y with its poly, whose 0.08 um enclosure runs along axis
+# (v: above and below, h: left and right). The caller draws the li.
+proc ufpac::polycut {x y {axis v}} {
     variable contact
     set half [expr {$contact / 2.0}]
     if {$axis eq "v"} {
         set px [expr {$half + 0.05}]; set py [expr {$half + 0.08}]
-        set lx $half; set ly [expr {$half + 0.08}]
     } else {
         set px [expr {$half + 0.08}]; set py [expr {$half + 0.05}]
-        set lx [expr {$half + 0.08}]; set ly $half
     }
     paint poly [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
-    paint li [expr {$x - $lx}] [expr {$y - $ly}] [expr {$x + $lx}] [expr {$y + $ly}]
     square pc $x $y $contact
+}
+
+# Poly contact centred at x y, with its li enclosed 0.08 um along axis as its poly is.
+proc ufpac::polycon {x y {axis v}} {
+    variable contact
+    set half [expr {$contact / 2.0}]
+    if {$axis eq "v"} {
+        set lx $half; set ly [expr {$half + 0.08}]
+    } else {
+        set lx [expr {$half + 0.08}]; set ly $half
+    }
+    polycut $x $y $axis
+    paint li [expr {$x - $lx}] [expr {$y - $ly}] [expr {$x + $lx}] [expr {$y + $ly}]
 }
 
 # li to met1 contact centred at x y, met1 0.06 um past it along axis.

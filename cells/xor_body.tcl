@@ -44,8 +44,7 @@ proc ufpac::xor_body {name output} {
     licon1 2.195 1.48
     paint metal1 1.06 1.41 2.31 1.55
     paint poly 2.255 0.785 2.405 1.935
-    paint poly 2.195 1.315 2.465 1.645
-    square pc 2.33 1.48 0.17
+    polycut 2.33 1.48
     paint li 2.11 1.395 2.495 1.565
 
     # AB
