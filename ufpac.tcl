@@ -1,0 +1,651 @@
+# ufpac, the QA kit for sky130 standard cells. Magic runs it with a command and cells:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ufpac.tcl COMMAND CELL...
+# Each cell is read from its .mag (a kit cell in place under $PDK_ROOT), judged by the command's
+# checks in ufpac/COMMAND.tcl and reported in build/ufpac/COMMAND/CELL.rpt. Magic exits with 0
+# when every check passed, 1 when one failed and 2 when one could not run.
+
+namespace eval qa {
+    variable root [file dirname [file normalize [info script]]]
+    variable commands {ports grid}
+    variable supplies {VPWR VGND VPB VNB}
+    variable schematic_types {.spice .sp .cdl .cir}
+
+    # type names of the tech file: alias to canonical name, and each contact's residues
+    variable canonical {}
+    variable residues {}
+    variable sharing {}
+}
+
+source [file join $qa::root ufpac report.tcl]
+foreach command $qa::commands {
+    source [file join $qa::root ufpac $command.tcl]
+}
+
+# tech file
+
+proc qa::read_tech {path} {
+    variable canonical
+    variable residues
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set section ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {$section eq ""} {
+            if {$line in {types contact}} {
+                set section $line
+            }
+            continue
+        }
+        if {$line eq "end"} {
+            set section ""
+            continue
+        }
+        if {$section eq "types"} {
+            set names [split [lindex $line 1] ,]
+            foreach name $names {
+                dict set canonical $name [lindex $names 0]
+            }
+        } elseif {[lindex $line 0] ne "stackable"} {
+            dict set residues [lindex $line 0] [lrange $line 1 end]
+        }
+    }
+    if {[dict size $canonical] == 0 || [dict size $residues] == 0} {
+        error "no types or no contacts in the tech file $path"
+    }
+
+    # contact lines may use any alias
+    set named {}
+    dict for {contact layers} $residues {
+        dict set named [dict get $canonical $contact] [lmap layer $layers {dict get $canonical $layer}]
+    }
+    set residues $named
+}
+
+# The layers a type carries: a contact's residues, else the type itself.
+proc qa::layers_of {type} {
+    variable residues
+    if {[dict exists $residues $type]} {
+        return [dict get $residues $type]
+    }
+    return [list $type]
+}
+
+# Every type that carries one of the layers of type, so that a label on locali sits on an
+# mcon (viali) as Magic attaches it.
+proc qa::types_sharing {type} {
+    variable canonical
+    variable sharing
+    if {![dict exists $sharing $type]} {
+        set wanted [layers_of $type]
+        set found {}
+        foreach name [lsort -unique [dict values $canonical]] {
+            foreach layer [layers_of $name] {
+                if {$layer in $wanted} {
+                    lappend found $name
+                    break
+                }
+            }
+        }
+        dict set sharing $type $found
+    }
+    return [dict get $sharing $type]
+}
+
+# cells
+
+# Finds the .mag of one argument: a path with or without .mag, or a kit cell name such as
+# sky130_fd_sc_hd__inv_1 under $PDK_ROOT. Returns the path, or raises the reason it has none.
+proc qa::find_layout {argument} {
+    foreach path [list $argument $argument.mag] {
+        if {[file isfile $path] && [file extension $path] eq ".mag"} {
+            return [file normalize $path]
+        }
+    }
+    if {[regexp {[*?\[]} $argument]} {
+        error "no file matches the pattern $argument"
+    }
+    if {[regexp {^([A-Za-z0-9_]+?)__[A-Za-z0-9_]+$} $argument -> library] && ![string match */* $argument]} {
+        set folder [file join $::env(PDK_ROOT) sky130A libs.ref $library mag]
+        if {![file isdirectory $folder]} {
+            error "the kit has no library $library (no folder $folder)"
+        }
+        set path [file join $folder $argument.mag]
+        if {![file isfile $path]} {
+            error "the kit's $library has no cell $argument (no file $path)"
+        }
+        return [file normalize $path]
+    }
+    if {[file extension $argument] eq ".mag"} {
+        error "no layout file $argument"
+    }
+    error "no layout file $argument or $argument.mag"
+}
+
+proc qa::in_kit {path} {
+    set kit [file normalize $::env(PDK_ROOT)]
+    return [string equal -length [string length $kit/] $kit/ $path]
+}
+
+# Reads a .mag into a dict: name, path, folder, nm (nanometres per unit), paint (each type's
+# list of {x1 y1 x2 y2}), labels (dicts of text, type, rect and port index), uses and
+# properties. Coordinates are in nanometres. Any line it does not know raises an error.
+proc qa::read_mag {path} {
+    variable canonical
+    if {![file readable $path] || ![file isfile $path]} {
+        error "cannot read $path"
+    }
+    if {[catch {open $path} handle]} {
+        error "cannot read $path: $handle"
+    }
+    set text [read $handle]
+    close $handle
+
+    set lines [split $text \n]
+    if {[string trim [lindex $lines 0]] ne "magic"} {
+        error "$path is not a Magic layout: its first line is not 'magic'"
+    }
+    set scale {1 1}
+    set lambda_nm [lambda_nm]
+    set cell [dict create name [file rootname [file tail $path]] path $path folder [file dirname $path] \
+        labels {} uses {} properties {}]
+    set paint {}
+    set section header
+    set number 1
+    set use {}
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[catch {llength $line}]} {
+            error "garbled line $number of $path: $line"
+        }
+        set nm [expr {$lambda_nm * double([lindex $scale 0]) / [lindex $scale 1]}]
+        set word [lindex $line 0]
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            if {[dict size $use]} {
+                dict lappend cell uses $use
+                set use {}
+            }
+            if {$name in {labels properties end checkpaint error_p error_s error_ps}} {
+                set section $name
+            } elseif {[dict exists $canonical $name]} {
+                set section paint
+                set type [dict get $canonical $name]
+            } else {
+                error "unknown layer '$name' on line $number of $path"
+            }
+            continue
+        }
+        switch -- $word {
+            tech {
+                if {[lindex $line 1] ne "sky130A"} {
+                    error "$path is drawn in tech '[lindex $line 1]', not sky130A"
+                }
+                dict set cell tech [lindex $line 1]
+                continue
+            }
+            magscale {
+                set scale [numbers $path $number $line 1 2]
+                if {[lindex $scale 0] <= 0 || [lindex $scale 1] <= 0} {
+                    error "garbled line $number of $path: $line"
+                }
+                continue
+            }
+            timestamp {
+                continue
+            }
+            use {
+                if {[dict size $use]} {
+                    dict lappend cell uses $use
+                }
+                if {[llength $line] < 3} {
+                    error "garbled line $number of $path: $line"
+                }
+                set use [dict create cell [lindex $line 1] instance [lindex $line 2] \
+                    where [lindex $line 3] transform {1 0 0 0 1 0} array {} nm $nm]
+                continue
+            }
+        }
+        if {[dict size $use]} {
+            switch -- $word {
+                transform { dict set use transform [numbers $path $number $line 1 6]; continue }
+                array { dict set use array [numbers $path $number $line 1 6]; continue }
+                box { continue }
+                parameters { continue }
+            }
+        }
+        switch -- $section {
+            paint {
+                if {$word ne "rect"} {
+                    error "unknown line $number in $path (only rect is read in paint): $line"
+                }
+                dict lappend paint $type [lmap value [numbers $path $number $line 1 4] {expr {$value * $nm}}]
+            }
+            checkpaint - error_p - error_s - error_ps {
+                if {$word ne "rect"} {
+                    error "garbled line $number of $path: $line"
+                }
+            }
+            labels {
+                dict set cell labels [read_label $path $number $line [dict get $cell labels] $nm]
+            }
+            properties {
+                if {$word ne "string" || [llength $line] < 2} {
+                    error "garbled property on line $number of $path: $line"
+                }
+                dict set cell properties [lindex $line 1] [lrange $line 2 end]
+            }
+            end {
+                error "line $number of $path follows << end >>: $line"
+            }
+            default {
+                error "unknown line $number in $path: $line"
+            }
+        }
+    }
+    if {$section ne "end"} {
+        error "$path has no << end >> line, so it is cut short"
+    }
+    dict set cell nm [expr {$lambda_nm * double([lindex $scale 0]) / [lindex $scale 1]}]
+    dict set cell paint $paint
+    return $cell
+}
+
+# Adds the label or port line to the list of labels and returns the list.
+proc qa::read_label {path number line labels nm} {
+    variable canonical
+    set word [lindex $line 0]
+    if {$word eq "port"} {
+        if {[llength $labels] == 0 || ![string is integer -strict [lindex $line 1]]} {
+            error "garbled port on line $number of $path: $line"
+        }
+        set label [lindex $labels end]
+        dict set label port [lindex $line 1]
+        dict set label use [lindex $line 3]
+        return [lreplace $labels end end $label]
+    }
+    if {$word ni {rlabel flabel}} {
+        error "unknown line $number in $path labels: $line"
+    }
+    set words [lrange $line 1 end]
+    set type [lindex $words 0]
+    set words [lrange $words 1 end]
+    if {[lindex $words 0] eq "s"} {
+        set words [lrange $words 1 end]
+    }
+    # rlabel: x1 y1 x2 y2 position text; flabel adds font, size, rotation and two offsets
+    set count [expr {$word eq "rlabel" ? 5 : 10}]
+    if {[llength $words] < $count + 1} {
+        error "garbled label on line $number of $path: $line"
+    }
+    set rect [lmap value [numbers $path $number $words 0 4] {expr {$value * $nm}}]
+    if {$type ne "space" && ![dict exists $canonical $type]} {
+        error "label on unknown layer '$type' on line $number of $path"
+    }
+    if {$type ne "space"} {
+        set type [dict get $canonical $type]
+    }
+    lappend labels [dict create text [join [lrange $words $count end]] type $type rect $rect port "" line $number]
+    return $labels
+}
+
+# The numbers in words first to first+count-1 of a line, or an error naming the line.
+proc qa::numbers {path number line first count} {
+    set values [lrange $line $first [expr {$first + $count - 1}]]
+    if {[llength $values] != $count} {
+        error "garbled line $number of $path: $line"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "garbled line $number of $path: $line"
+        }
+    }
+    return $values
+}
+
+# Nanometres per lambda of the loaded tech file, from Magic's own GDS scale.
+proc qa::lambda_nm {} {
+    lassign [::magic::tech lambda] internal lambda
+    return [expr {round([::magic::cif scale out] * 1000.0 * $lambda / $internal * 1000.0) / 1000.0}]
+}
+
+# The layout the checks read. A cell outside the kit that carries GDS_FILE, GDS_START or
+# GDS_END would be written by Magic as those bytes of the kit's GDS, not as its paint, so it
+# is judged from a scratch copy without them.
+proc qa::judged_layout {command cell} {
+    set properties [dict get $cell properties]
+    set carried {}
+    foreach key {GDS_FILE GDS_START GDS_END} {
+        if {[dict exists $properties $key]} {
+            lappend carried $key
+        }
+    }
+    if {[in_kit [dict get $cell path]] || [llength $carried] == 0} {
+        return $cell
+    }
+    set folder [file join build ufpac $command scratch]
+    file mkdir $folder
+    set copy [file normalize [file join $folder [dict get $cell name].mag]]
+    set handle [open [dict get $cell path]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set kept {}
+    foreach line $lines {
+        if {![regexp {^string (GDS_FILE|GDS_START|GDS_END) } $line]} {
+            lappend kept $line
+        }
+    }
+    set handle [open $copy w]
+    puts -nonewline $handle [join $kept \n]
+    close $handle
+    report::note "the layout carries [join $carried {, }], so Magic would write the kit's GDS bytes\
+        for it; it is judged from a scratch copy without them, $copy"
+    set judged [read_mag $copy]
+    dict set judged folder [dict get $cell folder]
+    return $judged
+}
+
+# The paint of the cell and its subcells in the top cell's nanometres: each type's list of
+# {x1 y1 x2 y2 instance}, where instance is "" for the top cell's own paint.
+proc qa::flat_paint {cell {depth 0}} {
+    if {$depth > 20} {
+        error "subcells of [dict get $cell name] nest more than 20 deep"
+    }
+    set flat {}
+    dict for {type rects} [dict get $cell paint] {
+        dict set flat $type [lmap rect $rects {list {*}$rect ""}]
+    }
+    foreach use [dict get $cell uses] {
+        set child [read_mag [subcell_path $cell $use]]
+        lassign [dict get $use transform] a b c d e f
+        set nm [dict get $use nm]
+        set c [expr {$c * $nm}]
+        set f [expr {$f * $nm}]
+        set steps {{0 0}}
+        if {[llength [dict get $use array]]} {
+            lassign [dict get $use array] xlo xhi xsep ylo yhi ysep
+            set steps {}
+            for {set i 0} {$i <= abs($xhi - $xlo)} {incr i} {
+                for {set j 0} {$j <= abs($yhi - $ylo)} {incr j} {
+                    lappend steps [list [expr {$i * $xsep * $nm}] [expr {$j * $ysep * $nm}]]
+                }
+            }
+        }
+        dict for {type rects} [flat_paint $child [expr {$depth + 1}]] {
+            foreach rect $rects {
+                lassign $rect x1 y1 x2 y2 instance
+                set name [dict get $use instance]
+                if {$instance ne ""} {
+                    set name $name/$instance
+                }
+                foreach step $steps {
+                    lassign $step dx dy
+                    set u1 [expr {$a * ($x1 + $dx) + $b * ($y1 + $dy) + $c}]
+                    set v1 [expr {$d * ($x1 + $dx) + $e * ($y1 + $dy) + $f}]
+                    set u2 [expr {$a * ($x2 + $dx) + $b * ($y2 + $dy) + $c}]
+                    set v2 [expr {$d * ($x2 + $dx) + $e * ($y2 + $dy) + $f}]
+                    dict lappend flat $type [list [expr {min($u1, $u2)}] [expr {min($v1, $v2)}] \
+                        [expr {max($u1, $u2)}] [expr {max($v1, $v2)}] $name]
+                }
+            }
+        }
+    }
+    return $flat
+}
+
+# The rectangles of every type that carries layer, from paint as flat_paint returns it.
+proc qa::rects_of {paint layer} {
+    set rects {}
+    foreach type [types_sharing $layer] {
+        if {[dict exists $paint $type]} {
+            lappend rects {*}[dict get $paint $type]
+        }
+    }
+    return $rects
+}
+
+proc qa::subcell_path {cell use} {
+    set where [dict get $use where]
+    set where [string map [list {$PDKPATH} [file join $::env(PDK_ROOT) sky130A] {$PDK_ROOT} $::env(PDK_ROOT)] $where]
+    if {$where eq ""} {
+        set where [dict get $cell folder]
+    } elseif {[file pathtype $where] eq "relative"} {
+        set where [file join [dict get $cell folder] $where]
+    }
+    set path [file join $where [dict get $use cell].mag]
+    if {![file isfile $path]} {
+        error "subcell [dict get $use cell] of [dict get $cell name] is not found at $path"
+    }
+    return $path
+}
+
+# geometry
+
+# Whether a label's rectangle sits on a paint rectangle: an overlap of some area, or for a
+# label of no width or height, a shared point.
+proc qa::label_on {label rect} {
+    lassign $label x1 y1 x2 y2
+    lassign $rect p1 q1 p2 q2
+    set width [expr {min($x2, $p2) - max($x1, $p1)}]
+    set height [expr {min($y2, $q2) - max($y1, $q1)}]
+    if {$x1 == $x2 || $y1 == $y2} {
+        return [expr {$width >= 0 && $height >= 0}]
+    }
+    return [expr {$width > 0 && $height > 0}]
+}
+
+# Whether two rectangles of one plane connect: they overlap or share a piece of edge.
+proc qa::joined {a b} {
+    lassign $a x1 y1 x2 y2
+    lassign $b p1 q1 p2 q2
+    set width [expr {min($x2, $p2) - max($x1, $p1)}]
+    set height [expr {min($y2, $q2) - max($y1, $q1)}]
+    return [expr {$width >= 0 && $height >= 0 && ($width > 0 || $height > 0)}]
+}
+
+# A spatial index of rectangles: the indices of the rectangles that meet each square bucket of
+# side size, so that neighbours are found without comparing every pair.
+proc qa::index {rects size} {
+    set buckets {}
+    set i 0
+    foreach rect $rects {
+        foreach key [bucket_keys $rect $size] {
+            dict lappend buckets $key $i
+        }
+        incr i
+    }
+    return [list $size $buckets]
+}
+
+proc qa::bucket_keys {rect size} {
+    lassign $rect x1 y1 x2 y2
+    set keys {}
+    for {set i [expr {int(floor($x1 / $size))}]} {$i <= int(floor($x2 / $size))} {incr i} {
+        for {set j [expr {int(floor($y1 / $size))}]} {$j <= int(floor($y2 / $size))} {incr j} {
+            lappend keys $i,$j
+        }
+    }
+    return $keys
+}
+
+# The indices of the rectangles that may meet rect.
+proc qa::near {index rect} {
+    lassign $index size buckets
+    set found {}
+    foreach key [bucket_keys $rect $size] {
+        if {[dict exists $buckets $key]} {
+            lappend found {*}[dict get $buckets $key]
+        }
+    }
+    return [lsort -integer -unique $found]
+}
+
+# The rectangles connected to any of the seed indices, as indices into rects.
+proc qa::component {rects index seeds} {
+    set found {}
+    foreach seed $seeds {
+        dict set found $seed 1
+    }
+    set queue [dict keys $found]
+    while {[llength $queue]} {
+        set queue [lassign $queue current]
+        set rect [lindex $rects $current]
+        foreach i [near $index $rect] {
+            if {![dict exists $found $i] && [joined $rect [lindex $rects $i]]} {
+                dict set found $i 1
+                lappend queue $i
+            }
+        }
+    }
+    return [dict keys $found]
+}
+
+# The parts of target that none of rects covers, as rectangles; empty when covered whole.
+proc qa::uncovered {rects target} {
+    lassign $target x1 y1 x2 y2
+    set inside {}
+    set xs [list $x1 $x2]
+    set ys [list $y1 $y2]
+    foreach rect $rects {
+        lassign $rect p1 q1 p2 q2
+        if {$p2 <= $x1 || $p1 >= $x2 || $q2 <= $y1 || $q1 >= $y2} {
+            continue
+        }
+        lappend inside $rect
+        foreach value [list $p1 $p2] {
+            if {$value > $x1 && $value < $x2} { lappend xs $value }
+        }
+        foreach value [list $q1 $q2] {
+            if {$value > $y1 && $value < $y2} { lappend ys $value }
+        }
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    set gaps {}
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        set left [lindex $xs $i]
+        set right [lindex $xs $i+1]
+        set x [expr {($left + $right) / 2.0}]
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            set bottom [lindex $ys $j]
+            set top [lindex $ys $j+1]
+            set y [expr {($bottom + $top) / 2.0}]
+            set hit 0
+            foreach rect $inside {
+                lassign $rect p1 q1 p2 q2
+                if {$x > $p1 && $x < $p2 && $y > $q1 && $y < $q2} {
+                    set hit 1
+                    break
+                }
+            }
+            if {!$hit} {
+                lappend gaps [list $left $bottom $right $top]
+            }
+        }
+    }
+    return $gaps
+}
+
+# A point or rectangle in um for reports.
+proc qa::um {args} {
+    set values [lmap value $args {format %.3f [expr {$value / 1000.0}]}]
+    if {[llength $values] == 2} {
+        return "([join $values {, }])"
+    }
+    lassign $values x1 y1 x2 y2
+    return "($x1, $y1) to ($x2, $y2)"
+}
+
+# running
+
+proc qa::run_cell {command argument schematics} {
+    if {[catch {find_layout $argument} path]} {
+        if {[regexp {[*?\[]} $argument] && ![file exists $argument]} {
+            puts "ERROR $command $argument: $path"
+            return ERROR
+        }
+        set name [file rootname [file tail $argument]]
+        report::begin $command $name $argument
+        report::check error layout $path
+        return [finish_cell]
+    }
+    set name [file rootname [file tail $path]]
+    report::begin $command $name $path
+    if {[catch {judged_layout $command [read_mag $path]} cell]} {
+        report::check error layout $cell
+    } elseif {[catch {${command}::run $cell $schematics} message]} {
+        report::check error run "the command stopped: $message"
+    }
+    return [finish_cell]
+}
+
+proc qa::finish_cell {} {
+    set verdict [report::finish]
+    set line "$verdict $report::command $report::cell"
+    if {$verdict ne "PASS"} {
+        append line ": [report::reason]"
+    }
+    puts $line
+    return $verdict
+}
+
+proc qa::main {arguments} {
+    variable commands
+    variable schematic_types
+    set command [lindex $arguments 0]
+    if {$command eq ""} {
+        puts stderr "usage: magic -dnull -noconsole -rcfile RC ufpac.tcl COMMAND CELL..., COMMAND one of [join $commands {, }]"
+        return 2
+    }
+    if {$command ni $commands} {
+        puts stderr "ufpac: unknown command '$command'; the commands are [join $commands {, }]"
+        return 2
+    }
+    foreach variable {PDK_ROOT FLOW_HOME} {
+        if {![info exists ::env($variable)] || $::env($variable) eq ""} {
+            puts stderr "ufpac: $variable is not set"
+            return 2
+        }
+    }
+
+    set cells {}
+    set schematics {}
+    foreach argument [lrange $arguments 1 end] {
+        if {[string tolower [file extension $argument]] in $schematic_types} {
+            lappend schematics $argument
+        } else {
+            lappend cells $argument
+        }
+    }
+    if {[llength $cells] == 0} {
+        puts stderr "ufpac $command: no cell given"
+        return 2
+    }
+    if {[catch {read_tech [::magic::tech filename]} message]} {
+        puts stderr "ufpac: cannot read the tech file: $message"
+        return 2
+    }
+
+    set counts {PASS 0 FAIL 0 ERROR 0}
+    foreach argument $cells {
+        dict incr counts [run_cell $command $argument $schematics]
+    }
+    puts "ufpac $command: [llength $cells] cells, [dict get $counts PASS] passed,\
+        [dict get $counts FAIL] failed, [dict get $counts ERROR] could not run"
+    if {[dict get $counts ERROR]} {
+        return 2
+    }
+    return [expr {[dict get $counts FAIL] ? 1 : 0}]
+}
+
+# Magic passes its own options and the script's name ahead of the script's arguments.
+set qa::status [qa::main [lrange $argv [expr {[lsearch -glob $argv *ufpac.tcl] + 1}] end]]
+exit $qa::status

@@ -18,11 +18,35 @@ Transmission gates and pass devices give the muxes and XORs fewer devices than t
 Both commands run from the repository's root on a machine with the tools below.
 
     make          # build every drawn cell from its script, write its LEF, run signoff
-    make test     # the tests that CI runs: unit tests, a fresh build, then signoff
+    make test     # the tests that CI runs: unit tests, a fresh build, the QA kit on it, then signoff
 
 `make` builds the layouts into `lib/` (not committed), writes each LEF into `lef/` and then runs `signoff run signoff/ufpac.toml`. The LEF files are committed, so `git diff lef/` after `make` shows a stale copy. A cell script that fails stops the build with Magic's error, and `lib/` keeps the last complete set of layouts.
 
-`make test` runs the tcltest suites in `tests/` (plain tclsh, and Magic for the layout suite), builds the cells afresh with their LEF in `build/lef/`, and runs `signoff run signoff/ufpac.toml` whole, which compares the committed LEF with the fresh one. It fails when any of these fails.
+`make test` runs the tcltest suites in `tests/` (plain tclsh, and Magic for the layout suite), builds the cells afresh with their LEF in `build/lef/`, runs the QA kit's ports and grid on them, and runs `signoff run signoff/ufpac.toml` whole, which compares the committed LEF with the fresh one. It fails when any of these fails.
+
+## QA kit
+
+`ufpac.tcl` checks standard cells on the hd row, ours and the kit's alike. Magic runs it with a command and one or more cells:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ufpac.tcl ports lib/* spice/*.spice
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ufpac.tcl grid sky130_fd_sc_hd__inv_1
+
+A cell is a `.mag` path, with or without the extension, or a kit cell's name, which is read in place from the kit's `mag` folder under `$PDK_ROOT`. Arguments ending in `.spice`, `.sp`, `.cdl` or `.cir` are schematics, and each cell is compared with the `.subckt` of its own name among them.
+
+| command | what fails |
+|---|---|
+| ports | a label that does not sit on the top cell's own paint of its layer (over nothing, or over a subcell only), a missing VPWR, VGND, VPB or VNB port, clashing port indices, and a port order other than the schematic's `.subckt` line |
+| grid | a height other than 2.72 um, a width that is not a whole number of 0.46 um sites, VGND and VPWR met1 rails that are not 0.48 um wide centred on y = 0 and 2.72 um across the full width, a signal pin whose li1 holds no 0.17 um square centred on an li1 track pair (read from `$FLOW_HOME/platforms/sky130hd/make_tracks.tcl` at each run), and areaid.standardc that does not cover the boundary in the GDS Magic writes |
+
+Each cell gets a report, `build/ufpac/COMMAND/CELL.rpt` under the current folder, with one line for every check (its verdict and what it measured, or why it did not run) and a last line `PASS COMMAND CELL`, `FAIL COMMAND CELL` or `ERROR COMMAND CELL`. ports also writes the port order as created to `build/ufpac/ports/CELL.order`. The console gets the same verdict line for each cell, with the first failing check, and a count at the end, among Magic's own messages. Magic exits with 0 when every check of every cell passed, 1 when one failed and 2 when one could not run: an unknown command, no cell, a pattern that matched nothing, a missing or unreadable file, a garbled `.mag`, a kit name the kit lacks, unreadable tracks, or PDK_ROOT or FLOW_HOME unset.
+
+Give the rc file's path through `$PDK_ROOT` as above. When PDK_ROOT is unset and the path is written out in full, `sky130A.magicrc` cannot find its tech file and Magic quits with exit status 0 before `ufpac.tcl` runs, so no check is made and nothing says so.
+
+A `.mag` outside `$PDK_ROOT` that carries GDS_FILE, GDS_START or GDS_END would be written by Magic as those bytes of the kit's GDS rather than as its paint. Such a cell is judged from a scratch copy without them, and its report says so.
+
+`make ports` and `make grid` run the two commands over the drawn cells, and `make test` runs both.
+
+`faults/generate.tcl CELL FAULT` prints a patch that plants one fault in a copy of a cell's layout script (label_on_subcell, rail_erased, pin_off_track). The patches for tgmux2_1 are committed in `tests/faults/`, and signoff's faults check plants each one and expects the QA kit to catch it.
 
 ## Sign-off
 
