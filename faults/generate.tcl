@@ -1,0 +1,174 @@
+# Writes a patch that plants one layout fault in a cell's layout script, for `patch -p1` from
+# the repository's root. The patch adds a block at the top of cells/CELL.tcl that wraps the
+# template procs the fault needs. The wrappers act only while that cell is drawn, because
+# cells/build.tcl builds every cell in one Magic session and later cells must stay clean.
+# Usage: tclsh faults/generate.tcl CELL FAULT
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root cells library.tcl]
+
+proc fail {message} {
+    puts stderr "faults/generate.tcl: $message"
+    exit 1
+}
+
+# The text of each fault is filled in with the cell's name for CELL and its first signal
+# pin for PIN.
+set faults {
+    label_on_subcell {
+        summary {
+The paint under the PIN label of CELL is cut out of the top cell and put, unchanged
+and in the same place, into a new subcell CELL_PIN_paint, while the label stays in
+the top cell. Flattened, the paint is the same as before, but the label no longer
+sits on paint of its own cell.
+        }
+        block {
+# Deliberate test bug (label_on_subcell): the paint under the PIN label moves into the
+# subcell CELL_PIN_paint at the same place, and the label stays in CELL.
+rename ::ufpac::cell_end ::ufpac::cell_end_unfaulted
+proc ::ufpac::cell_end {ports directions path} {
+    variable cell
+    variable pins
+    variable contact
+    if {$cell eq "CELL"} {
+        # The selection is deleted rather than erased by layer, because erasing one layer
+        # of a contact leaves the contact's other layer behind. It is saved from the
+        # target folder so that the subcell's .mag lies beside the top cell's.
+        set here [pwd]
+        cd [file dirname $path]
+        place_box [centred {*}[dict get $pins PIN] $contact]
+        ::magic::select area
+        ::magic::select save CELL_PIN_paint
+        ::magic::delete
+        ::magic::getcell CELL_PIN_paint child 0 0 parent 0 0
+        cd $here
+    }
+    cell_end_unfaulted $ports $directions $path
+}
+        }
+    }
+    rail_erased {
+        summary {
+The metal1 of the VGND rail of CELL (x from 0 to the cell width, y from -0.24 to
+0.24 um) is erased before the labels are placed, which turns the rail's mcon
+contacts into li. The VGND label is placed over the rail's box as usual, with no
+metal1 under it.
+        }
+        block {
+# Deliberate test bug (rail_erased): the VGND rail's metal1 is erased, and the VGND label
+# is placed as usual.
+rename ::ufpac::cell_end ::ufpac::cell_end_unfaulted
+proc ::ufpac::cell_end {ports directions path} {
+    variable cell
+    variable width
+    variable rail_half
+    if {$cell eq "CELL"} {
+        # erasing metal1 turns the rail's mcon into li
+        place_box [list 0 -$rail_half $width $rail_half]
+        ::magic::erase metal1
+    }
+    cell_end_unfaulted $ports $directions $path
+}
+        }
+    }
+    pin_off_track {
+        summary {
+The li1 square of the PIN pin of CELL is drawn 0.005 um to the right of its
+track, and its label, which is placed where the pin was drawn, moves with it.
+        }
+        block {
+# Deliberate test bug (pin_off_track): the PIN pin's li square and label sit 0.005 um
+# right of the track.
+rename ::ufpac::pin ::ufpac::pin_unfaulted
+proc ::ufpac::pin {name i j} {
+    variable cell
+    variable pins
+    variable contact
+    if {$cell ne "CELL" || $name ne "PIN"} {
+        return [pin_unfaulted $name $i $j]
+    }
+    set x [expr {[track_x $i] + 0.005}]
+    set y [track_y $j]
+    square li $x $y $contact
+    dict set pins $name [list $x $y]
+}
+        }
+    }
+}
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh faults/generate.tcl CELL FAULT"
+    exit 2
+}
+lassign $argv cell fault
+
+if {![dict exists $faults $fault]} {
+    fail "unknown fault '$fault', known faults are [join [dict keys $faults] {, }]"
+}
+if {[catch {ufpac::cell_info $cell} info]} {
+    fail $info
+}
+set script [file join $root cells $cell.tcl]
+if {![file readable $script]} {
+    fail "cell $cell has no layout script cells/$cell.tcl"
+}
+
+# first signal pin
+set pin ""
+foreach port [dict get $info ports] {
+    if {[dict exists $info directions $port] && [dict get $info directions $port] in {input output}} {
+        set pin $port
+        break
+    }
+}
+if {$pin eq ""} {
+    fail "cell $cell has no input or output pin"
+}
+
+set names [list CELL $cell PIN $pin]
+set summary [string map $names [string trim [dict get $faults $fault summary]]]
+set block [string map $names [string trim [dict get $faults $fault block]]]
+
+# The block goes after the script's opening comment, ahead of any drawing.
+set handle [open $script]
+set lines [split [read $handle] \n]
+close $handle
+set at 0
+while {$at < [llength $lines] && [string match #* [lindex $lines $at]]} {
+    incr at
+}
+if {$at < [llength $lines] && [string trim [lindex $lines $at]] eq ""} {
+    incr at
+}
+set faulted [linsert $lines $at {*}[split $block \n] ""]
+
+# The diff is taken between two copies in a scratch folder, so the paths it prints are the
+# a/ and b/ names that patch -p1 expects.
+set scratch [file join $root build faults generate-[pid]]
+file delete -force $scratch
+foreach side {a b} {
+    file mkdir [file join $scratch $side cells]
+}
+file copy $script [file join $scratch a cells $cell.tcl]
+set handle [open [file join $scratch b cells $cell.tcl] w]
+puts -nonewline $handle [join $faulted \n]
+close $handle
+
+# diff exits with 1 when the files differ, so its status is read from the pipe's close.
+set here [pwd]
+cd $scratch
+set pipe [open |[list diff -u --label a/cells/$cell.tcl --label b/cells/$cell.tcl \
+    a/cells/$cell.tcl b/cells/$cell.tcl 2>@1]]
+set diff [read $pipe]
+set status [catch {close $pipe} message options]
+cd $here
+file delete -force $scratch
+if {!$status || [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"
+        || [lindex [dict get $options -errorcode] 2] != 1} {
+    fail "diff of cells/$cell.tcl gave no patch: $diff$message"
+}
+
+puts "Deliberate test bug, written by `tclsh faults/generate.tcl $cell $fault`:"
+puts $summary
+puts ""
+puts -nonewline $diff

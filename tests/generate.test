@@ -1,0 +1,228 @@
+# The fault generator: its patches are the committed ones, each one builds in a copy of the
+# tree with its fault in the .mag, and a request it cannot serve fails with a message.
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set generator [file join $root faults generate.tcl]
+set copies [file join $root build tests generate]
+set faults {label_on_subcell rail_erased pin_off_track}
+
+cd $root
+file delete -force $copies
+file mkdir $copies
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Runs the generator and returns its exit status, its stdout and its stderr.
+proc generate {args} {
+    global generator copies
+    set output [file join $copies stdout.txt]
+    set errors [file join $copies stderr.txt]
+    set status [catch {exec tclsh $generator {*}$args > $output 2> $errors} message options]
+    set code 0
+    if {$status} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            error "generator did not run: $message"
+        }
+    }
+    return [list $code [read_text $output] [read_text $errors]]
+}
+
+# A copy of cells/ and the Makefile, with the named patch applied when one is given.
+proc tree_copy {name {patch ""}} {
+    global root copies
+    set copy [file join $copies $name]
+    file mkdir $copy
+    file copy [file join $root cells] [file join $root Makefile] $copy
+    if {$patch ne ""} {
+        exec patch -d $copy -p1 -i $patch
+    }
+    return $copy
+}
+
+# Builds tgmux2_1 in the copy and returns make's exit status and the .mag files in lib/.
+proc build_copy {copy} {
+    set status [catch {exec make -C $copy lib CELLS=tgmux2_1 </dev/null 2>@1} output]
+    if {$status} {
+        puts $output
+    }
+    set files [lsort [lmap path [glob -nocomplain -directory [file join $copy lib] *.mag] {file tail $path}]]
+    return [list $status $files]
+}
+
+# .mag reading
+# Rectangles come back as {layer x1 y1 x2 y2}, labels as {text layer x1 y1 x2 y2}, in the
+# file's units. The checkpaint section is Magic's bookkeeping, not paint.
+proc mag_rects {path} {
+    set rects {}
+    set layer ""
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {[lindex $line 0] eq "rect" && $layer ni {checkpaint labels}} {
+            lappend rects [list $layer {*}[lrange $line 1 4]]
+        }
+    }
+    return $rects
+}
+
+proc mag_labels {path} {
+    set labels {}
+    foreach line [split [read_text $path] \n] {
+        if {[lindex $line 0] eq "rlabel"} {
+            lappend labels [list [lindex $line end] {*}[lrange $line 1 5]]
+        }
+    }
+    return $labels
+}
+
+proc mag_label {path text} {
+    foreach label [mag_labels $path] {
+        if {[lindex $label 0] eq $text} {
+            return [lrange $label 1 end]
+        }
+    }
+    error "no label $text in $path"
+}
+
+proc overlap {x1 y1 x2 y2 bx1 by1 bx2 by2} {
+    expr {$x1 < $bx2 && $x2 > $bx1 && $y1 < $by2 && $y2 > $by1}
+}
+
+# the committed patches
+foreach fault $faults {
+    test generate-patch-$fault "the committed $fault patch is what the generator prints" -body {
+        lassign [generate tgmux2_1 $fault] code output errors
+        list $code [expr {$output eq [read_text [file join $here faults tgmux2_1_$fault.patch]]}] $errors
+    } -result {0 1 {}}
+}
+
+# builds
+set clean [file join $copies clean]
+foreach fault $faults {
+    set copy($fault) [file join $copies $fault]
+}
+
+test generate-build-clean {tgmux2_1 builds in an unpatched copy} -body {
+    tree_copy clean
+    build_copy $clean
+} -result {0 tgmux2_1.mag}
+
+test generate-build-label_on_subcell {the label_on_subcell copy builds the top cell and its subcell} -body {
+    tree_copy label_on_subcell [file join $here faults tgmux2_1_label_on_subcell.patch]
+    build_copy $copy(label_on_subcell)
+} -result {0 {tgmux2_1.mag tgmux2_1_A0_paint.mag}}
+
+test generate-build-rail_erased {the rail_erased copy builds} -body {
+    tree_copy rail_erased [file join $here faults tgmux2_1_rail_erased.patch]
+    build_copy $copy(rail_erased)
+} -result {0 tgmux2_1.mag}
+
+test generate-build-pin_off_track {the pin_off_track copy builds} -body {
+    tree_copy pin_off_track [file join $here faults tgmux2_1_pin_off_track.patch]
+    build_copy $copy(pin_off_track)
+} -result {0 tgmux2_1.mag}
+
+# the faults in the built .mag
+test generate-subcell-label {the A0 label stays in the top cell with no top-cell paint under it} -body {
+    set top [file join $copy(label_on_subcell) lib tgmux2_1.mag]
+    set box [lrange [mag_label $top A0] 1 end]
+    set under {}
+    foreach rect [mag_rects $top] {
+        if {[overlap {*}[lrange $rect 1 end] {*}$box]} {
+            lappend under $rect
+        }
+    }
+    list [lindex [mag_label $top A0] 0] $under
+} -result {locali {}}
+
+test generate-subcell-use {the top cell uses the subcell, which holds the paint} -body {
+    set top [file join $copy(label_on_subcell) lib tgmux2_1.mag]
+    set sub [file join $copy(label_on_subcell) lib tgmux2_1_A0_paint.mag]
+    list [regexp -line {^use tgmux2_1_A0_paint } [read_text $top]] \
+        [expr {"locali" in [lmap rect [mag_rects $sub] {lindex $rect 0}]}]
+} -result {1 1}
+
+test generate-rail-erased {no metal1 is left on the VGND rail, and its label stays} -body {
+    set top [file join $copy(rail_erased) lib tgmux2_1.mag]
+    set left {}
+    foreach rect [mag_rects $top] {
+        lassign $rect layer x1 y1 x2 y2
+        if {$layer eq "metal1" && $y1 < 48 && $y2 > -48} {
+            lappend left $rect
+        }
+    }
+    list $left [expr {[mag_label $top VGND] eq [mag_label [file join $clean lib tgmux2_1.mag] VGND]}]
+} -result {{} 1}
+
+test generate-pin-off-track {the A0 pin's li and label sit one unit (0.005 um) right} -body {
+    set top [file join $copy(pin_off_track) lib tgmux2_1.mag]
+    set good [file join $clean lib tgmux2_1.mag]
+    lassign [mag_label $good A0] layer x1 y1 x2 y2
+    set label_moved [expr {[mag_label $top A0] eq [list $layer [incr x1] $y1 [incr x2] $y2]}]
+
+    # every rectangle of the clean build that is gone comes back one unit right
+    set faulted [mag_rects $top]
+    set unfaulted [mag_rects $good]
+    set shifted {}
+    foreach rect $unfaulted {
+        if {$rect ni $faulted} {
+            lassign $rect layer x1 y1 x2 y2
+            lappend shifted [list $layer [incr x1] $y1 [incr x2] $y2]
+        }
+    }
+    set added {}
+    foreach rect $faulted {
+        if {$rect ni $unfaulted} {
+            lappend added $rect
+        }
+    }
+    list $label_moved [expr {[llength $shifted] > 0 && [lsort $shifted] eq [lsort $added]}]
+} -result {1 1}
+
+# requests the generator cannot serve
+test generate-unknown-fault {an unknown fault fails with a message} -body {
+    lassign [generate tgmux2_1 wire_cut] code output errors
+    list $code $output [string match "*unknown fault 'wire_cut'*" $errors]
+} -result {1 {} 1}
+
+test generate-unknown-cell {a cell missing from cells/library.tcl fails with a message} -body {
+    lassign [generate nand2_1 rail_erased] code output errors
+    list $code $output [string match "*no cell nand2_1 in cells/library.tcl*" $errors]
+} -result {1 {} 1}
+
+test generate-no-script {a cell without a layout script fails with a message} -body {
+    lassign [generate lat_tg_1 rail_erased] code output errors
+    list $code $output [string match "*cell lat_tg_1 has no layout script cells/lat_tg_1.tcl*" $errors]
+} -result {1 {} 1}
+
+# A supply-only cell, such as a filler, is a valid table entry with no signal pin. It is
+# added to a copy of the table, next to a copy of the generator.
+test generate-no-signal-pin {a cell without an input or output pin fails with a message} -setup {
+    set tree [file join $copies pinless]
+    file mkdir [file join $tree faults] [file join $tree cells]
+    file copy $generator [file join $tree faults]
+    file copy [file join $root cells library.tcl] [file join $tree cells]
+    set handle [open [file join $tree cells library.tcl] a]
+    puts $handle {dict set ufpac::library supply_1 {function "" ports {VGND VNB VPB VPWR} directions {} pass_nodes {} kit {} kit_sites 1 row_bound 1 target 1 drawn 0}}
+    close $handle
+    set handle [open [file join $tree cells supply_1.tcl] w]
+    puts $handle "ufpac::cell_begin supply_1 1"
+    close $handle
+} -body {
+    set status [catch {exec tclsh [file join $tree faults generate.tcl] supply_1 rail_erased} message options]
+    list [lindex [dict get $options -errorcode] 0] [lindex [dict get $options -errorcode] 2] \
+        [string match "*cell supply_1 has no input or output pin*" $message]
+} -result {CHILDSTATUS 1 1}
+
+cleanupTests
