@@ -8,8 +8,10 @@ or run belongs to a part that is not built yet, the row names the part and the r
 ``signoff/pending`` that hold it open.
 
 Four cells are drawn (tgmux2_1, ptxor2_1, gdiand2_1 and ptxnor2_1). They pass signoff's drawn
-checks (drc, abutment, lvs, pex, lef, original) and its logic check in every CI run. The QA kit's
-commands, the fault generator and matrix, the characteriser and Liberty, the swing benches, the
+checks (drc, abutment, lvs, pex, lef, original) and its logic check in every CI run. Of the QA
+kit, the entry point ``ufpac.tcl`` with its reports, the ports and grid commands and the fault
+generator's first three faults (label_on_subcell, rail_erased, pin_off_track) are built. The
+kit's other commands, the fault matrix, the characteriser and Liberty, the swing benches, the
 routed block and its study, the kit survey and the kit comparison are not built yet.
 
 The second review's cases, and the choice of gdiand2_1's circuit after the third, were simulated
@@ -54,9 +56,13 @@ the row template, the QA kit's commands, the widths and the budget.
      - grid and wells read the layers that Magic generates for GDS. The implant rule is
        coverage. Each point of a junction edge from y = -0.19 to 2.91 um must be covered by nsdm
        or psdm on both sides. Widths and notches are left to drc.
-     - Not built yet. The wells command's test cases will carry it, with a good cell beside the
-       tap, which must pass, and one case for each kind of implant break.
-     - ``release:ufpac:grid``, ``release:ufpac:wells``
+     - grid reads areaid.standardc from the GDS that Magic writes for the cell, which for a kit
+       cell is its bytes of the kit's GDS, and judges rails and pins on paint. It passes on the
+       four drawn cells in each CI run (``make grid``), and ``tests/ufpac.test`` runs it on test
+       cells just past each limit. The wells command is not built yet. Its test cases will
+       carry the implant rule, with a good cell beside the tap, which must pass, and one case
+       for each kind of implant break.
+     - ``release:ufpac:wells``
    * - R3. The nwell_gap fault opened no gap. A neighbour's nwell reaches 0.19 um past its
        boundary, so pulling our left edge back from -0.19 to -0.09 um still overlaps a tap by
        0.28 um and our mirror by 0.18 um. A kit inverter copy with that edit passed drc,
@@ -130,9 +136,12 @@ the row template, the QA kit's commands, the widths and the budget.
        simulate, and the ports command's ``CELL.order`` is a check against that line.
      - signoff's lvs port_order item on the four drawn cells in each CI run, and the layout
        suite's two port-order cases, which build a test cell in two orders and read the order
-       back from the ``.mag``. The bench-generator test with a permuted ``.subckt`` line comes
-       with the swing benches.
-     - ``ufpac:spec:*``, ``release:ufpac:ports``
+       back from the ``.mag``. ports writes ``CELL.order`` and compares it with the CDL's
+       ``.subckt`` line on the four drawn cells in each CI run (``make ports``), and
+       ``tests/ufpac.test`` has a case whose schematic lists the ports in another order, which
+       fails. The bench-generator test with a permuted ``.subckt`` line comes with the swing
+       benches.
+     - ``ufpac:spec:*``
    * - R8. The kit survey and the fault matrix overran their budgets. Each one-cell ``signoff``
        start costs 2 to 3 s before any check. lef over 437 kit cells took 7.9 to 11 minutes on
        2 cores against a 5-minute stage, and the matrix running six commands on 60 copies took
@@ -160,10 +169,11 @@ the row template, the QA kit's commands, the widths and the budget.
        without them, and the report says so. The known risk was removed, and the S and A0
        exchange was run on tgmux2_1, which carries no such property.
      - The select_swapped run on tgmux2_1, made once outside CI. With S and A0 exchanged, lvs
-       fails on the device terminals of both ports and the port_order item passes. The ports or
-       lvs test case on an edited kit copy comes with those commands, and the ``[[fault]]``
-       entry with the lvs command.
-     - ``release:fault:select_swapped``, ``release:ufpac:lvs``, ``release:ufpac:ports``
+       fails on the device terminals of both ports and the port_order item passes.
+       ``tests/ufpac.test`` copies the kit's inv_1 out of ``$PDK_ROOT`` at run time and runs
+       ports and grid on the copy, whose reports name the scratch copy they judged. The lvs test
+       case on an edited kit copy comes with the lvs command, and the ``[[fault]]`` entry with it.
+     - ``release:fault:select_swapped``, ``release:ufpac:lvs``
 
 Second review
 -------------
