@@ -130,7 +130,7 @@ proc last_line {folder command cell} {
 
 # drawing
 set scripts {inv_clean ports_label_off ports_label_on_subcell ports_no_supply ports_order
-    grid_height grid_width grid_rail_narrow grid_rail_short grid_rail_halves grid_pins}
+    grid_height grid_width grid_rail_narrow grid_rail_short grid_rail_halves grid_pins grid_hierarchy}
 set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set draw [run_in $out {} [list magic -dnull -noconsole -rcfile $magicrc \
     [file join $cases ufpac_draw.tcl] $cells {*}$scripts]]
@@ -138,7 +138,7 @@ set draw [run_in $out {} [list magic -dnull -noconsole -rcfile $magicrc \
 test draw {every case script draws its cells} -body {
     list [lindex $draw 0] [lsearch -all -inline [split [lindex $draw 1] \n] {ERROR drawing *}] \
         [lsort [lmap path [glob -nocomplain -directory $cells *.mag] {file rootname [file tail $path]}]]
-} -result {0 {} {grid_height grid_pins grid_rail_narrow grid_rail_narrow_left grid_rail_narrow_right grid_rail_short grid_width inv_clean ports_label_off ports_label_on_subcell ports_label_on_subcell_paint ports_no_VGND ports_no_VNB ports_no_VPB ports_no_VPWR ports_order}}
+} -result {0 {} {grid_height grid_hierarchy grid_hierarchy_inner grid_hierarchy_shifted grid_pins grid_rail_narrow grid_rail_narrow_left grid_rail_narrow_right grid_rail_short grid_width inv_clean ports_label_off ports_label_on_subcell ports_label_on_subcell_paint ports_no_VGND ports_no_VNB ports_no_VPB ports_no_VPWR ports_order}}
 
 # Kit cells are never committed, so the copy that carries GDS_FILE is made at each run.
 file mkdir [file join $out kit_copy]
@@ -150,7 +150,7 @@ set supplies {VPWR VGND VPB VNB}
 set ports_cells [list inv_clean ports_label_off ports_label_on_subcell {*}[lmap supply $supplies {string cat ports_no_ $supply}]]
 set ports [ufpac ports [list ports {*}[lmap name $ports_cells {file join $cells $name}] $kit_copy]]
 set grid_cells {inv_clean grid_height grid_width grid_rail_narrow grid_rail_short grid_rail_narrow_left
-    grid_rail_narrow_right grid_pins}
+    grid_rail_narrow_right grid_pins grid_hierarchy grid_hierarchy_shifted}
 set grid [ufpac grid [list grid {*}[lmap name $grid_cells {file join $cells $name}] $kit_copy]]
 
 # ports
@@ -219,7 +219,7 @@ foreach {kind schematic reason} [list \
 # of its pins.
 test grid-batch {one failed cell makes the batch exit with 1} -body {
     list [lindex $grid 0] [lindex [console $grid] end]
-} -result {1 {ufpac grid: 9 cells, 1 passed, 8 failed, 0 could not run}}
+} -result {1 {ufpac grid: 11 cells, 2 passed, 9 failed, 0 could not run}}
 
 test grid-clean {the plain inverter passes every check} -body {
     list [verdict_line $grid grid inv_clean] [lsort -unique [verdicts grid grid inv_clean]] \
@@ -254,6 +254,14 @@ test grid-pins {a pin 0.005 um off its track fails and the one on it passes} -bo
     list [check_line grid grid grid_pins "pin A"] [check_line grid grid grid_pins "pin B"] \
         [verdicts grid grid grid_pins] [last_line grid grid grid_pins]
 } -result {{PASS {li1 holds a 0.170 um square on track pair (0, 3) at (0.230, 1.190)}} {FAIL {no 0.170 um square of its li1, which spans (1.070, 1.105) to (1.240, 1.275), is centred on an li1 track pair}} {PASS PASS PASS PASS PASS PASS FAIL PASS} {FAIL grid grid_pins}}
+
+test grid-hierarchy {areaid.standardc placed mirrored from a subcell covers the boundary} -body {
+    list [check_line grid grid grid_hierarchy areaid] [last_line grid grid grid_hierarchy]
+} -result {{PASS {areaid.standardc covers the boundary in the GDS Magic writes (1 polygons on 81/4)}} {PASS grid grid_hierarchy}}
+
+test grid-hierarchy-shifted {areaid.standardc from a subcell one site off leaves the first site bare} -body {
+    list [check_line grid grid grid_hierarchy_shifted areaid] [last_line grid grid grid_hierarchy_shifted]
+} -result {{FAIL {areaid.standardc leaves (0.000, 0.000) to (0.460, 2.720) of the boundary uncovered (1 pieces) in the GDS Magic writes}} {FAIL grid grid_hierarchy_shifted}}
 
 # Each make_tracks.tcl sits in its own FLOW_HOME. We run as root, so a file with its read
 # permission taken away can still be read; the unreadable one is a folder of that name.

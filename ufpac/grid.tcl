@@ -274,11 +274,7 @@ proc qa::grid::areaid {cell boundary} {
         error "Magic wrote no GDS for $name"
     }
 
-    lassign [gds_polygons $gds $name {*}$areaid] polygons references
-    if {$references} {
-        qa::report::note "the top structure places $references subcells in its GDS; only its own\
-            areaid.standardc is read"
-    }
+    set polygons [gds_polygons $gds $name {*}$areaid]
     set gaps [uncovered_by_polygons $polygons $boundary]
     if {[llength $polygons] == 0} {
         qa::report::check fail areaid "no areaid.standardc (81/4) in the GDS Magic writes for $name"
@@ -291,9 +287,20 @@ proc qa::grid::areaid {cell boundary} {
     }
 }
 
-# The polygons of one layer and datatype in a structure of a GDS file, in nanometres, and the
-# count of subcell references in that structure.
+# The polygons of one layer and datatype in a structure of a GDS file and in the structures it
+# places, in the top structure's nanometres.
 proc qa::grid::gds_polygons {path structure layer datatype} {
+    set structures [read_gds $path $layer $datatype]
+    if {![dict exists $structures $structure]} {
+        error "the GDS $path has no structure $structure"
+    }
+    return [placed_polygons $structures $structure {1 0 0 1 0 0} 0]
+}
+
+# Each structure's own polygons on the layer and its references, from the GDS records.
+# A reference is {name transform}, one for each placement of an array, where a transform
+# {a b c d e f} takes x y to a x + b y + e, c x + d y + f.
+proc qa::grid::read_gds {path layer datatype} {
     set handle [open $path rb]
     set data [read $handle]
     close $handle
@@ -303,8 +310,7 @@ proc qa::grid::gds_polygons {path structure layer datatype} {
     set nm 1.0
     set current ""
     set element ""
-    set polygons {}
-    set references 0
+    set structures {}
     while {$offset + 4 <= $size} {
         binary scan $data @${offset}Sucucu length record kind
         if {$length < 4 || $offset + $length > $size} {
@@ -318,18 +324,39 @@ proc qa::grid::gds_polygons {path structure layer datatype} {
             }
             06 {
                 set current [string trimright $body \0]
+                dict set structures $current {polygons {} references {}}
             }
             07 {
                 set current ""
             }
             08 {
-                set element [dict create layer -1 datatype -1 xy {}]
+                set element [dict create kind boundary layer -1 datatype -1 xy {}]
             }
             0A - 0B {
-                if {$current eq $structure} {
-                    incr references
+                set element [dict create kind reference name "" reflect 0 angle 0.0 mag 1.0 \
+                    columns 1 rows 1 xy {}]
+            }
+            12 {
+                if {$element ne ""} { dict set element name [string trimright $body \0] }
+            }
+            13 {
+                if {$element ne ""} {
+                    binary scan $body SS columns rows
+                    dict set element columns $columns
+                    dict set element rows $rows
                 }
-                set element ""
+            }
+            1A {
+                if {$element ne ""} {
+                    binary scan $body Su flags
+                    dict set element reflect [expr {($flags & 0x8000) != 0}]
+                }
+            }
+            1B {
+                if {$element ne ""} { dict set element mag [real8 $body] }
+            }
+            1C {
+                if {$element ne ""} { dict set element angle [real8 $body] }
             }
             0D {
                 if {$element ne ""} { dict set element layer [signed16 $body] }
@@ -344,9 +371,14 @@ proc qa::grid::gds_polygons {path structure layer datatype} {
                 }
             }
             11 {
-                if {$element ne "" && $current eq $structure && [dict get $element layer] == $layer
-                        && [dict get $element datatype] == $datatype} {
-                    lappend polygons [dict get $element xy]
+                if {$element ne "" && $current ne ""} {
+                    if {[dict get $element kind] eq "reference"} {
+                        foreach reference [references $element] {
+                            dict with structures $current { lappend references $reference }
+                        }
+                    } elseif {[dict get $element layer] == $layer && [dict get $element datatype] == $datatype} {
+                        dict with structures $current { lappend polygons [dict get $element xy] }
+                    }
                 }
                 set element ""
             }
@@ -355,7 +387,65 @@ proc qa::grid::gds_polygons {path structure layer datatype} {
             }
         }
     }
-    return [list $polygons $references]
+    return $structures
+}
+
+# The placements of an SREF or AREF element as {name transform}.
+proc qa::grid::references {element} {
+    set angle [expr {[dict get $element angle] * acos(-1) / 180.0}]
+    set mag [dict get $element mag]
+    set flip [expr {[dict get $element reflect] ? -1 : 1}]
+    set a [expr {$mag * cos($angle)}]
+    set b [expr {-$mag * sin($angle) * $flip}]
+    set c [expr {$mag * sin($angle)}]
+    set d [expr {$mag * cos($angle) * $flip}]
+    set xy [dict get $element xy]
+    lassign $xy x y
+    set columns [dict get $element columns]
+    set rows [dict get $element rows]
+    set steps {{0 0}}
+    if {[llength $xy] == 6} {
+        lassign $xy x y x_column y_column x_row y_row
+        set steps {}
+        for {set i 0} {$i < $columns} {incr i} {
+            for {set j 0} {$j < $rows} {incr j} {
+                lappend steps [list \
+                    [expr {$i * ($x_column - $x) / $columns + $j * ($x_row - $x) / $rows}] \
+                    [expr {$i * ($y_column - $y) / $columns + $j * ($y_row - $y) / $rows}]]
+            }
+        }
+    }
+    return [lmap step $steps {
+        list [dict get $element name] [list $a $b $c $d [expr {$x + [lindex $step 0]}] [expr {$y + [lindex $step 1]}]]
+    }]
+}
+
+# The polygons of a structure and of every structure under it, through transform, rounded to
+# a thousandth of a nanometre so that a rotation leaves no sliver between abutting shapes.
+proc qa::grid::placed_polygons {structures name transform depth} {
+    if {$depth > 20} {
+        error "GDS structures nest more than 20 deep under $name"
+    }
+    if {![dict exists $structures $name]} {
+        error "the GDS places structure $name, which it does not hold"
+    }
+    lassign $transform a b c d e f
+    set found {}
+    foreach polygon [dict get $structures $name polygons] {
+        lappend found [concat {*}[lmap {x y} $polygon {
+            list [expr {round(($a * $x + $b * $y + $e) * 1000) / 1000.0}] \
+                [expr {round(($c * $x + $d * $y + $f) * 1000) / 1000.0}]
+        }]]
+    }
+    foreach reference [dict get $structures $name references] {
+        lassign $reference child inner
+        lassign $inner p q r s t u
+        set combined [list [expr {$a * $p + $b * $r}] [expr {$a * $q + $b * $s}] \
+            [expr {$c * $p + $d * $r}] [expr {$c * $q + $d * $s}] \
+            [expr {$a * $t + $b * $u + $e}] [expr {$c * $t + $d * $u + $f}]]
+        lappend found {*}[placed_polygons $structures $child $combined [expr {$depth + 1}]]
+    }
+    return $found
 }
 
 proc qa::grid::signed16 {bytes} {
