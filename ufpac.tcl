@@ -427,6 +427,230 @@ proc qa::subcell_path {cell use} {
     return $path
 }
 
+# GDS
+
+# Reads a GDS file into each structure's own shapes on the wanted layers (a list of
+# LAYER/DATATYPE keys) and its references. Shapes are polygons as flat x y lists in nanometres.
+# A reference is {name transform}, one for each placement of an array, where a transform
+# {a b c d e f} takes x y to a x + b y + e, c x + d y + f.
+proc qa::read_gds {path layers} {
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+
+    set size [string length $data]
+    set offset 0
+    set nm 1.0
+    set current ""
+    set element ""
+    set structures {}
+    while {$offset + 4 <= $size} {
+        binary scan $data @${offset}Sucucu length record kind
+        if {$length < 4 || $offset + $length > $size} {
+            error "garbled GDS record at byte $offset of $path"
+        }
+        set body [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]]
+        incr offset $length
+        switch -- [format %02X $record] {
+            03 {
+                set nm [expr {[real8 [string range $body 8 15]] * 1e9}]
+            }
+            06 {
+                set current [string trimright $body \0]
+                dict set structures $current {shapes {} references {}}
+            }
+            07 {
+                set current ""
+            }
+            08 - 2D {
+                set element [dict create kind shape layer -1 datatype -1 xy {}]
+            }
+            0A - 0B {
+                set element [dict create kind reference name "" reflect 0 angle 0.0 mag 1.0 \
+                    columns 1 rows 1 xy {}]
+            }
+            12 {
+                if {$element ne ""} { dict set element name [string trimright $body \0] }
+            }
+            13 {
+                if {$element ne ""} {
+                    binary scan $body SS columns rows
+                    dict set element columns $columns
+                    dict set element rows $rows
+                }
+            }
+            1A {
+                if {$element ne ""} {
+                    binary scan $body Su flags
+                    dict set element reflect [expr {($flags & 0x8000) != 0}]
+                }
+            }
+            1B {
+                if {$element ne ""} { dict set element mag [real8 $body] }
+            }
+            1C {
+                if {$element ne ""} { dict set element angle [real8 $body] }
+            }
+            0D {
+                if {$element ne ""} { dict set element layer [signed16 $body] }
+            }
+            0E - 2E {
+                if {$element ne ""} { dict set element datatype [signed16 $body] }
+            }
+            10 {
+                if {$element ne ""} {
+                    binary scan $body I* values
+                    dict set element xy [lmap value $values {expr {$value * $nm}}]
+                }
+            }
+            11 {
+                if {$element ne "" && $current ne ""} {
+                    if {[dict get $element kind] eq "reference"} {
+                        foreach reference [gds_references $element] {
+                            dict with structures $current { lappend references $reference }
+                        }
+                    } elseif {"[dict get $element layer]/[dict get $element datatype]" in $layers} {
+                        set key [dict get $element layer]/[dict get $element datatype]
+                        dict with structures $current { dict lappend shapes $key [dict get $element xy] }
+                    }
+                }
+                set element ""
+            }
+            04 {
+                break
+            }
+        }
+    }
+    return $structures
+}
+
+# The placements of an SREF or AREF element as {name transform}.
+proc qa::gds_references {element} {
+    set angle [expr {[dict get $element angle] * acos(-1) / 180.0}]
+    set mag [dict get $element mag]
+    set flip [expr {[dict get $element reflect] ? -1 : 1}]
+    set a [expr {$mag * cos($angle)}]
+    set b [expr {-$mag * sin($angle) * $flip}]
+    set c [expr {$mag * sin($angle)}]
+    set d [expr {$mag * cos($angle) * $flip}]
+    set xy [dict get $element xy]
+    lassign $xy x y
+    set columns [dict get $element columns]
+    set rows [dict get $element rows]
+    set steps {{0 0}}
+    if {[llength $xy] == 6} {
+        lassign $xy x y x_column y_column x_row y_row
+        set steps {}
+        for {set i 0} {$i < $columns} {incr i} {
+            for {set j 0} {$j < $rows} {incr j} {
+                lappend steps [list \
+                    [expr {$i * ($x_column - $x) / $columns + $j * ($x_row - $x) / $rows}] \
+                    [expr {$i * ($y_column - $y) / $columns + $j * ($y_row - $y) / $rows}]]
+            }
+        }
+    }
+    return [lmap step $steps {
+        list [dict get $element name] [list $a $b $c $d [expr {$x + [lindex $step 0]}] [expr {$y + [lindex $step 1]}]]
+    }]
+}
+
+# The polygons on one layer of a structure and of every structure under it, through
+# transform, rounded to a thousandth of a nanometre so that a rotation leaves no sliver
+# between abutting shapes.
+proc qa::gds_polygons {structures name layer {transform {1 0 0 1 0 0}} {depth 0}} {
+    if {$depth > 20} {
+        error "GDS structures nest more than 20 deep under $name"
+    }
+    if {![dict exists $structures $name]} {
+        error "the GDS has no structure $name"
+    }
+    lassign $transform a b c d e f
+    set found {}
+    if {[dict exists $structures $name shapes $layer]} {
+        foreach polygon [dict get $structures $name shapes $layer] {
+            lappend found [concat {*}[lmap {x y} $polygon {
+                list [expr {round(($a * $x + $b * $y + $e) * 1000) / 1000.0}] \
+                    [expr {round(($c * $x + $d * $y + $f) * 1000) / 1000.0}]
+            }]]
+        }
+    }
+    foreach reference [dict get $structures $name references] {
+        lassign $reference child inner
+        lassign $inner p q r s t u
+        set combined [list [expr {$a * $p + $b * $r}] [expr {$a * $q + $b * $s}] \
+            [expr {$c * $p + $d * $r}] [expr {$c * $q + $d * $s}] \
+            [expr {$a * $t + $b * $u + $e}] [expr {$c * $t + $d * $u + $f}]]
+        lappend found {*}[gds_polygons $structures $child $layer $combined [expr {$depth + 1}]]
+    }
+    return $found
+}
+
+# The same shapes as rectangles {x1 y1 x2 y2}.
+proc qa::gds_rects {structures name layer {transform {1 0 0 1 0 0}}} {
+    set rects {}
+    foreach polygon [gds_polygons $structures $name $layer $transform] {
+        lappend rects {*}[polygon_rects $polygon]
+    }
+    return $rects
+}
+
+# A rectilinear polygon cut into rectangles, one horizontal slab at a time: in each slab the
+# vertical edges that span it bound the inside pieces by the even-odd rule.
+proc qa::polygon_rects {polygon} {
+    set count [expr {[llength $polygon] / 2}]
+    set edges {}
+    set ys {}
+    for {set k 0} {$k < $count} {incr k} {
+        set x1 [lindex $polygon [expr {2 * $k}]]
+        set y1 [lindex $polygon [expr {2 * $k + 1}]]
+        set next [expr {($k + 1) % $count}]
+        set x2 [lindex $polygon [expr {2 * $next}]]
+        set y2 [lindex $polygon [expr {2 * $next + 1}]]
+        lappend ys $y1
+        if {$x1 == $x2 && $y1 != $y2} {
+            lappend edges [list $x1 [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+        } elseif {$x1 != $x2 && $y1 != $y2} {
+            error "a GDS polygon has an edge that is neither horizontal nor vertical"
+        }
+    }
+    set ys [lsort -real -unique $ys]
+    set rects {}
+    for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+        set bottom [lindex $ys $j]
+        set top [lindex $ys $j+1]
+        set middle [expr {($bottom + $top) / 2.0}]
+        set xs {}
+        foreach edge $edges {
+            lassign $edge x low high
+            if {$low < $middle && $middle < $high} {
+                lappend xs $x
+            }
+        }
+        set xs [lsort -real $xs]
+        foreach {left right} $xs {
+            lappend rects [list $left $bottom $right $top]
+        }
+    }
+    return $rects
+}
+
+proc qa::signed16 {bytes} {
+    binary scan $bytes S value
+    return $value
+}
+
+# An eight-byte GDS real: sign, excess-64 exponent of 16, and a 56-bit fraction.
+proc qa::real8 {bytes} {
+    binary scan $bytes cu first
+    binary scan $bytes @1cu7 fraction
+    set mantissa 0
+    foreach byte $fraction {
+        set mantissa [expr {$mantissa * 256 + $byte}]
+    }
+    set value [expr {$mantissa / pow(2, 56) * pow(16, ($first & 0x7f) - 64)}]
+    return [expr {$first & 0x80 ? -$value : $value}]
+}
+
 # geometry
 
 # Whether a label's rectangle sits on a paint rectangle: an overlap of some area, or for a

@@ -257,7 +257,7 @@ test grid-pins {a pin 0.005 um off its track fails and the one on it passes} -bo
 
 test grid-hierarchy {areaid.standardc placed mirrored from a subcell covers the boundary} -body {
     list [check_line grid grid grid_hierarchy areaid] [last_line grid grid grid_hierarchy]
-} -result {{PASS {areaid.standardc covers the boundary in the GDS Magic writes (1 polygons on 81/4)}} {PASS grid grid_hierarchy}}
+} -result {{PASS {areaid.standardc covers the boundary in the GDS Magic writes (rectangles on 81/4: 1)}} {PASS grid grid_hierarchy}}
 
 test grid-hierarchy-shifted {areaid.standardc from a subcell one site off leaves the first site bare} -body {
     list [check_line grid grid grid_hierarchy_shifted areaid] [last_line grid grid grid_hierarchy_shifted]

@@ -10,7 +10,7 @@ namespace eval qa::grid {
     variable rail 480
     variable square 170
 
-    variable areaid {81 4}
+    variable areaid 81/4
 }
 
 proc qa::grid::run {cell schematics} {
@@ -21,7 +21,7 @@ proc qa::grid::run {cell schematics} {
     set paint [qa::flat_paint $cell]
     set boundary [boundary $cell]
     if {$boundary eq ""} {
-        foreach check {rail VGND rail VPWR areaid} {
+        foreach check {{rail VGND} {rail VPWR} areaid} {
             qa::report::check skip $check "not run, because the cell has no boundary"
         }
     } else {
@@ -274,246 +274,16 @@ proc qa::grid::areaid {cell boundary} {
         error "Magic wrote no GDS for $name"
     }
 
-    set polygons [gds_polygons $gds $name {*}$areaid]
-    set gaps [uncovered_by_polygons $polygons $boundary]
-    if {[llength $polygons] == 0} {
+    set structures [qa::read_gds $gds [list $areaid]]
+    set rects [qa::gds_rects $structures $name $areaid]
+    set gaps [qa::uncovered $rects $boundary]
+    if {[llength $rects] == 0} {
         qa::report::check fail areaid "no areaid.standardc (81/4) in the GDS Magic writes for $name"
     } elseif {[llength $gaps]} {
         qa::report::check fail areaid "areaid.standardc leaves [qa::um {*}[lindex $gaps 0]] of the\
             boundary uncovered ([llength $gaps] pieces) in the GDS Magic writes"
     } else {
         qa::report::check pass areaid "areaid.standardc covers the boundary in the GDS Magic writes\
-            ([llength $polygons] polygons on 81/4)"
+            (rectangles on 81/4: [llength $rects])"
     }
-}
-
-# The polygons of one layer and datatype in a structure of a GDS file and in the structures it
-# places, in the top structure's nanometres.
-proc qa::grid::gds_polygons {path structure layer datatype} {
-    set structures [read_gds $path $layer $datatype]
-    if {![dict exists $structures $structure]} {
-        error "the GDS $path has no structure $structure"
-    }
-    return [placed_polygons $structures $structure {1 0 0 1 0 0} 0]
-}
-
-# Each structure's own polygons on the layer and its references, from the GDS records.
-# A reference is {name transform}, one for each placement of an array, where a transform
-# {a b c d e f} takes x y to a x + b y + e, c x + d y + f.
-proc qa::grid::read_gds {path layer datatype} {
-    set handle [open $path rb]
-    set data [read $handle]
-    close $handle
-
-    set size [string length $data]
-    set offset 0
-    set nm 1.0
-    set current ""
-    set element ""
-    set structures {}
-    while {$offset + 4 <= $size} {
-        binary scan $data @${offset}Sucucu length record kind
-        if {$length < 4 || $offset + $length > $size} {
-            error "garbled GDS record at byte $offset of $path"
-        }
-        set body [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]]
-        incr offset $length
-        switch -- [format %02X $record] {
-            03 {
-                set nm [expr {[real8 [string range $body 8 15]] * 1e9}]
-            }
-            06 {
-                set current [string trimright $body \0]
-                dict set structures $current {polygons {} references {}}
-            }
-            07 {
-                set current ""
-            }
-            08 {
-                set element [dict create kind boundary layer -1 datatype -1 xy {}]
-            }
-            0A - 0B {
-                set element [dict create kind reference name "" reflect 0 angle 0.0 mag 1.0 \
-                    columns 1 rows 1 xy {}]
-            }
-            12 {
-                if {$element ne ""} { dict set element name [string trimright $body \0] }
-            }
-            13 {
-                if {$element ne ""} {
-                    binary scan $body SS columns rows
-                    dict set element columns $columns
-                    dict set element rows $rows
-                }
-            }
-            1A {
-                if {$element ne ""} {
-                    binary scan $body Su flags
-                    dict set element reflect [expr {($flags & 0x8000) != 0}]
-                }
-            }
-            1B {
-                if {$element ne ""} { dict set element mag [real8 $body] }
-            }
-            1C {
-                if {$element ne ""} { dict set element angle [real8 $body] }
-            }
-            0D {
-                if {$element ne ""} { dict set element layer [signed16 $body] }
-            }
-            0E {
-                if {$element ne ""} { dict set element datatype [signed16 $body] }
-            }
-            10 {
-                if {$element ne ""} {
-                    binary scan $body I* values
-                    dict set element xy [lmap value $values {expr {$value * $nm}}]
-                }
-            }
-            11 {
-                if {$element ne "" && $current ne ""} {
-                    if {[dict get $element kind] eq "reference"} {
-                        foreach reference [references $element] {
-                            dict with structures $current { lappend references $reference }
-                        }
-                    } elseif {[dict get $element layer] == $layer && [dict get $element datatype] == $datatype} {
-                        dict with structures $current { lappend polygons [dict get $element xy] }
-                    }
-                }
-                set element ""
-            }
-            04 {
-                break
-            }
-        }
-    }
-    return $structures
-}
-
-# The placements of an SREF or AREF element as {name transform}.
-proc qa::grid::references {element} {
-    set angle [expr {[dict get $element angle] * acos(-1) / 180.0}]
-    set mag [dict get $element mag]
-    set flip [expr {[dict get $element reflect] ? -1 : 1}]
-    set a [expr {$mag * cos($angle)}]
-    set b [expr {-$mag * sin($angle) * $flip}]
-    set c [expr {$mag * sin($angle)}]
-    set d [expr {$mag * cos($angle) * $flip}]
-    set xy [dict get $element xy]
-    lassign $xy x y
-    set columns [dict get $element columns]
-    set rows [dict get $element rows]
-    set steps {{0 0}}
-    if {[llength $xy] == 6} {
-        lassign $xy x y x_column y_column x_row y_row
-        set steps {}
-        for {set i 0} {$i < $columns} {incr i} {
-            for {set j 0} {$j < $rows} {incr j} {
-                lappend steps [list \
-                    [expr {$i * ($x_column - $x) / $columns + $j * ($x_row - $x) / $rows}] \
-                    [expr {$i * ($y_column - $y) / $columns + $j * ($y_row - $y) / $rows}]]
-            }
-        }
-    }
-    return [lmap step $steps {
-        list [dict get $element name] [list $a $b $c $d [expr {$x + [lindex $step 0]}] [expr {$y + [lindex $step 1]}]]
-    }]
-}
-
-# The polygons of a structure and of every structure under it, through transform, rounded to
-# a thousandth of a nanometre so that a rotation leaves no sliver between abutting shapes.
-proc qa::grid::placed_polygons {structures name transform depth} {
-    if {$depth > 20} {
-        error "GDS structures nest more than 20 deep under $name"
-    }
-    if {![dict exists $structures $name]} {
-        error "the GDS places structure $name, which it does not hold"
-    }
-    lassign $transform a b c d e f
-    set found {}
-    foreach polygon [dict get $structures $name polygons] {
-        lappend found [concat {*}[lmap {x y} $polygon {
-            list [expr {round(($a * $x + $b * $y + $e) * 1000) / 1000.0}] \
-                [expr {round(($c * $x + $d * $y + $f) * 1000) / 1000.0}]
-        }]]
-    }
-    foreach reference [dict get $structures $name references] {
-        lassign $reference child inner
-        lassign $inner p q r s t u
-        set combined [list [expr {$a * $p + $b * $r}] [expr {$a * $q + $b * $s}] \
-            [expr {$c * $p + $d * $r}] [expr {$c * $q + $d * $s}] \
-            [expr {$a * $t + $b * $u + $e}] [expr {$c * $t + $d * $u + $f}]]
-        lappend found {*}[placed_polygons $structures $child $combined [expr {$depth + 1}]]
-    }
-    return $found
-}
-
-proc qa::grid::signed16 {bytes} {
-    binary scan $bytes S value
-    return $value
-}
-
-# An eight-byte GDS real: sign, excess-64 exponent of 16, and a 56-bit fraction.
-proc qa::grid::real8 {bytes} {
-    binary scan $bytes cu first
-    binary scan $bytes @1cu7 fraction
-    set mantissa 0
-    foreach byte $fraction {
-        set mantissa [expr {$mantissa * 256 + $byte}]
-    }
-    set value [expr {$mantissa / pow(2, 56) * pow(16, ($first & 0x7f) - 64)}]
-    return [expr {$first & 0x80 ? -$value : $value}]
-}
-
-# The parts of a rectangle that no polygon covers, by the even-odd rule at the centre of each
-# piece between the polygons' vertex coordinates.
-proc qa::grid::uncovered_by_polygons {polygons rect} {
-    lassign $rect x1 y1 x2 y2
-    set xs [list $x1 $x2]
-    set ys [list $y1 $y2]
-    foreach polygon $polygons {
-        foreach {x y} $polygon {
-            if {$x > $x1 && $x < $x2} { lappend xs $x }
-            if {$y > $y1 && $y < $y2} { lappend ys $y }
-        }
-    }
-    set xs [lsort -real -unique $xs]
-    set ys [lsort -real -unique $ys]
-    set gaps {}
-    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
-        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
-            set x [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
-            set y [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
-            set hit 0
-            foreach polygon $polygons {
-                if {[inside $polygon $x $y]} {
-                    set hit 1
-                    break
-                }
-            }
-            if {!$hit} {
-                lappend gaps [list [lindex $xs $i] [lindex $ys $j] [lindex $xs $i+1] [lindex $ys $j+1]]
-            }
-        }
-    }
-    return $gaps
-}
-
-proc qa::grid::inside {polygon x y} {
-    set in 0
-    set count [expr {[llength $polygon] / 2}]
-    for {set k 0} {$k < $count} {incr k} {
-        set xa [lindex $polygon [expr {2 * $k}]]
-        set ya [lindex $polygon [expr {2 * $k + 1}]]
-        set next [expr {($k + 1) % $count}]
-        set xb [lindex $polygon [expr {2 * $next}]]
-        set yb [lindex $polygon [expr {2 * $next + 1}]]
-        if {($ya > $y) != ($yb > $y)} {
-            set crossing [expr {$xa + ($y - $ya) * ($xb - $xa) / double($yb - $ya)}]
-            if {$x < $crossing} {
-                set in [expr {!$in}]
-            }
-        }
-    }
-    return $in
 }
