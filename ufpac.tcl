@@ -6,7 +6,7 @@
 
 namespace eval qa {
     variable root [file dirname [file normalize [info script]]]
-    variable commands {ports grid}
+    variable commands {}
     variable supplies {VPWR VGND VPB VNB}
     variable schematic_types {.spice .sp .cdl .cir}
 
@@ -16,9 +16,13 @@ namespace eval qa {
     variable sharing {}
 }
 
+# Each file in ufpac/ but the report writer is one command of that name.
 source [file join $qa::root ufpac report.tcl]
-foreach command $qa::commands {
-    source [file join $qa::root ufpac $command.tcl]
+foreach path [lsort [glob -directory [file join $qa::root ufpac] *.tcl]] {
+    if {[file tail $path] ne "report.tcl"} {
+        lappend qa::commands [file rootname [file tail $path]]
+        source $path
+    }
 }
 
 # tech file

@@ -312,13 +312,13 @@ test error-empty-glob {a pattern that matches no file could not run} -body {
 # runs that cannot start
 set inv [file join $cells inv_clean]
 foreach {name arguments environment message} [list \
-        unknown-command [list wells $inv] {} "ufpac: unknown command 'wells'; the commands are ports, grid" \
+        unknown-command [list wires $inv] {} "ufpac: unknown command 'wires'; the commands are *" \
         no-cell {ports} {} "ufpac ports: no cell given" \
         no-pdk-root [list ports $inv] {PDK_ROOT {}} "ufpac: PDK_ROOT is not set" \
         no-flow-home [list grid $inv] {FLOW_HOME {}} "ufpac: FLOW_HOME is not set"] {
     set run [ufpac errors $arguments $environment]
     test error-$name "ufpac stops with exit status 2: $message" -body {
-        list [lindex $run 0] [expr {$message in [split [lindex $run 1] \n]}]
+        list [lindex $run 0] [expr {[llength [lsearch -all -glob [split [lindex $run 1] \n] $message]] == 1}]
     } -result {2 1}
 }
 
