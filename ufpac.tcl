@@ -332,6 +332,7 @@ proc qa::judged_layout {command cell} {
             lappend carried $key
         }
     }
+    dict set cell notes {}
     if {[in_kit [dict get $cell path]] || [llength $carried] == 0} {
         return $cell
     }
@@ -350,10 +351,10 @@ proc qa::judged_layout {command cell} {
     set handle [open $copy w]
     puts -nonewline $handle [join $kept \n]
     close $handle
-    report::note "the layout carries [join $carried {, }], so Magic would write the kit's GDS bytes\
-        for it; it is judged from a scratch copy without them, $copy"
     set judged [read_mag $copy]
     dict set judged folder [dict get $cell folder]
+    dict set judged notes [list "the layout carries [join $carried {, }], so Magic would write the\
+        kit's GDS bytes for it; it is judged from a scratch copy without them, $copy"]
     return $judged
 }
 
@@ -429,6 +430,136 @@ proc qa::subcell_path {cell use} {
         error "subcell [dict get $use cell] of [dict get $cell name] is not found at $path"
     }
     return $path
+}
+
+# signoff
+
+# Runs signoff on a configuration of cells, written as build/ufpac/COMMAND/run/NAME.toml, with
+# only the given checks, and returns each check's items as {name status text}. An entry is a
+# dict of name, layout and, where known, schematic and lef. signoff writes its report in
+# build/signoff/NAME/, so the name keeps the library's pending rows from applying.
+proc qa::signoff_checks {command name entries checks} {
+    set folder [file normalize [file join build ufpac $command run]]
+    file mkdir $folder
+    set config [file join $folder $name.toml]
+    set folders [lsort -unique [lmap entry $entries {file dirname [dict get $entry layout]}]]
+    set lines [list "# written by ufpac.tcl $command" "kind = \"cells\"" "kit = \"sky130\"" \
+        {[[corner]]} {name = "tt"} {process = "tt"} {vdd = 1.8} {temp = 25} \
+        {[library]} {cells = []} "mag_path = \[[join [lmap path $folders {toml $path}] {, }]\]"]
+    foreach entry $entries {
+        lappend lines {[[cell]]} "name = [toml [dict get $entry name]]" "layout = [toml [dict get $entry layout]]"
+        if {[dict exists $entry schematic]} {
+            lappend lines "schematic = [toml [dict get $entry schematic]]"
+        }
+        if {[dict exists $entry lef]} {
+            lappend lines "lef = \[[toml [dict get $entry lef]]\]"
+        }
+    }
+    set handle [open $config w]
+    puts $handle [join $lines \n]
+    close $handle
+
+    set report [file normalize [file join build signoff $name report.json]]
+    file delete $report
+    set status [catch {exec signoff run $config --only [join $checks ,] </dev/null 2>@1} output options]
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        error "signoff did not run: $output"
+    }
+    return [read_signoff_report $report $checks]
+}
+
+# The items of each check in a report.json. A missing, empty or garbled report, a missing
+# check or an item with an unknown status is an error.
+proc qa::read_signoff_report {path checks} {
+    package require json
+    if {![file isfile $path]} {
+        error "signoff wrote no report.json at $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[string trim $text] eq ""} {
+        error "signoff's report.json at $path is empty"
+    }
+    if {[catch {json::json2dict $text} data] || [catch {dict size $data}]} {
+        error "signoff's report.json at $path is garbled"
+    }
+    set found {}
+    foreach check $checks {
+        if {![dict exists $data checks $check items]} {
+            error "signoff's report.json at $path has no $check check"
+        }
+        set items {}
+        foreach item [dict get $data checks $check items] {
+            if {[catch {dict get $item name} name] || [catch {dict get $item status} status]
+                    || [catch {dict get $item text} text]} {
+                error "signoff's report.json at $path has a $check item without name, status or text"
+            }
+            if {$status ni {pass fail error}} {
+                error "signoff's report.json at $path gives $check item $name the unknown status '$status'"
+            }
+            lappend items [list $name $status $text]
+        }
+        dict set found $check $items
+    }
+    return $found
+}
+
+proc qa::toml {text} {
+    return "\"[string map {\\ \\\\ \" \\\"} $text]\""
+}
+
+# The schematic among the given ones whose .subckt has the cell's name, or nothing.
+proc qa::schematic_of {name schematics} {
+    foreach schematic $schematics {
+        if {[subckt_pins $schematic $name] ne ""} {
+            return $schematic
+        }
+    }
+    return ""
+}
+
+# The pins of subcircuit name in a SPICE or CDL file, or nothing when the file has none.
+proc qa::subckt_pins {path name} {
+    if {![file isfile $path] || [catch {open $path} handle]} {
+        error "cannot read the schematic $path"
+    }
+    set text [read $handle]
+    close $handle
+
+    # continuation lines join the line above
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] ne ".subckt"} {
+            continue
+        }
+        if {[llength $words] < 2 || ![regexp {^[A-Za-z0-9_$.]+$} [lindex $words 1]]} {
+            error "garbled .subckt line in $path: $line"
+        }
+        if {[lindex $words 1] ne $name} {
+            continue
+        }
+        set pins {}
+        foreach word [lrange $words 2 end] {
+            if {[string match *=* $word]} {
+                break
+            }
+            lappend pins $word
+        }
+        if {[llength $pins] == 0} {
+            error "the .subckt line of $name in $path has no pins"
+        }
+        return $pins
+    }
+    return {}
 }
 
 # GDS
@@ -736,6 +867,36 @@ proc qa::component {rects index seeds} {
     return [dict keys $found]
 }
 
+# Every connected piece of rects, as lists of indices.
+proc qa::pieces {rects index} {
+    set pieces {}
+    set seen {}
+    for {set i 0} {$i < [llength $rects]} {incr i} {
+        if {[dict exists $seen $i]} {
+            continue
+        }
+        set piece [component $rects $index [list $i]]
+        foreach j $piece {
+            dict set seen $j 1
+        }
+        lappend pieces $piece
+    }
+    return $pieces
+}
+
+# The bounding box of rects.
+proc qa::bounds {rects} {
+    set left Inf; set bottom Inf; set right -Inf; set top -Inf
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set left [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right [expr {max($right, $x2)}]
+        set top [expr {max($top, $y2)}]
+    }
+    return [list $left $bottom $right $top]
+}
+
 # The parts of target that none of rects covers, as rectangles; empty when covered whole.
 proc qa::uncovered {rects target} {
     lassign $target x1 y1 x2 y2
@@ -782,9 +943,12 @@ proc qa::uncovered {rects target} {
     return $gaps
 }
 
-# A point or rectangle in um for reports.
+# A length, point or rectangle in um for reports.
 proc qa::um {args} {
     set values [lmap value $args {format %.3f [expr {$value / 1000.0}]}]
+    if {[llength $values] == 1} {
+        return [lindex $values 0]
+    }
     if {[llength $values] == 2} {
         return "([join $values {, }])"
     }
@@ -794,22 +958,41 @@ proc qa::um {args} {
 
 # running
 
-proc qa::run_cell {command argument schematics} {
+# Finds and reads the layout of one argument. Returns a job: the argument, the cell's name, its
+# source, and either the cell or the reason it cannot be judged. A pattern that matched no file
+# has no name.
+proc qa::job {command argument} {
     if {[catch {find_layout $argument} path]} {
-        if {[regexp {[*?\[]} $argument] && ![file exists $argument]} {
-            puts "ERROR $command $argument: $path"
-            return ERROR
-        }
         set name [file rootname [file tail $argument]]
-        report::begin $command $name $argument
-        report::check error layout $path
+        if {[regexp {[*?\[]} $argument] && ![file exists $argument]} {
+            set name ""
+        }
+        return [dict create argument $argument name $name source $argument problem $path]
+    }
+    set job [dict create argument $argument name [file rootname [file tail $path]] source $path]
+    if {[catch {judged_layout $command [read_mag $path]} cell]} {
+        dict set job problem $cell
+    } else {
+        dict set job cell $cell
+    }
+    return $job
+}
+
+proc qa::run_cell {command job schematics} {
+    if {[dict get $job name] eq ""} {
+        puts "ERROR $command [dict get $job argument]: [dict get $job problem]"
+        return ERROR
+    }
+    report::begin $command [dict get $job name] [dict get $job source]
+    if {[dict exists $job problem]} {
+        report::check error layout [dict get $job problem]
         return [finish_cell]
     }
-    set name [file rootname [file tail $path]]
-    report::begin $command $name $path
-    if {[catch {judged_layout $command [read_mag $path]} cell]} {
-        report::check error layout $cell
-    } elseif {[catch {${command}::run $cell $schematics} message]} {
+    set cell [dict get $job cell]
+    foreach note [dict get $cell notes] {
+        report::note $note
+    }
+    if {[catch {${command}::run $cell $schematics} message]} {
         report::check error run "the command stopped: $message"
     }
     return [finish_cell]
@@ -862,9 +1045,21 @@ proc qa::main {arguments} {
         return 2
     }
 
+    # A command with a prepare step runs it once for all readable cells, before any report.
+    set jobs [lmap argument $cells {job $command $argument}]
+    if {[llength [info commands ${command}::prepare]]} {
+        set ready {}
+        foreach job $jobs {
+            if {[dict exists $job cell]} {
+                lappend ready [dict get $job cell]
+            }
+        }
+        ${command}::prepare $ready $schematics
+    }
+
     set counts {PASS 0 FAIL 0 ERROR 0}
-    foreach argument $cells {
-        dict incr counts [run_cell $command $argument $schematics]
+    foreach job $jobs {
+        dict incr counts [run_cell $command $job $schematics]
     }
     puts "ufpac $command: [llength $cells] cells, [dict get $counts PASS] passed,\
         [dict get $counts FAIL] failed, [dict get $counts ERROR] could not run"

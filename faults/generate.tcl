@@ -12,8 +12,8 @@ proc fail {message} {
     exit 1
 }
 
-# The text of each fault is filled in with the cell's name for CELL and its first signal
-# pin for PIN.
+# The text of each fault is filled in with the cell's name for CELL, its first signal pin
+# for PIN, and the two ports whose labels select_swapped exchanges for FIRST and SECOND.
 set faults {
     label_on_subcell {
         summary {
@@ -66,6 +66,57 @@ proc ::ufpac::cell_end {ports directions path} {
         # erasing metal1 turns the rail's mcon into li
         place_box [list 0 -$rail_half $width $rail_half]
         ::magic::erase metal1
+    }
+    cell_end_unfaulted $ports $directions $path
+}
+        }
+    }
+    select_swapped {
+        summary {
+The labels FIRST and SECOND of CELL are exchanged, so the FIRST label is placed on the
+SECOND pin and the SECOND label on the FIRST pin. The port order, and so each name's
+port index, stays the one cells/library.tcl gives, and the paint is unchanged. The
+generator exchanges S and the first other input of a cell with a select S, and the
+first two inputs in port order of any other cell.
+        }
+        block {
+# Deliberate test bug (select_swapped): the FIRST and SECOND labels trade pins, and each
+# keeps its port index.
+rename ::ufpac::cell_end ::ufpac::cell_end_unfaulted
+proc ::ufpac::cell_end {ports directions path} {
+    variable cell
+    variable pins
+    if {$cell eq "CELL"} {
+        set place [dict get $pins FIRST]
+        dict set pins FIRST [dict get $pins SECOND]
+        dict set pins SECOND $place
+    }
+    cell_end_unfaulted $ports $directions $path
+}
+        }
+    }
+    nwell_gap {
+        summary {
+The nwell of CELL is erased from x = -0.19 to 0.29 um over its full height
+(y = 1.305 to 2.91 um) before the labels are placed, so its left edge moves from
+-0.19 to 0.29 um. A neighbour's nwell reaches 0.19 um past the shared boundary,
+so a gap of 0.1 um opens between the two wells. Any part of a P diffusion left of
+x = 0.29 um is then outside the nwell. The VPB label is placed over x = 0 to the
+cell width as usual, and Magic trims it to the nwell under it, so it runs from
+x = 0.29 um to the cell width and still sits on nwell.
+        }
+        block {
+# Deliberate test bug (nwell_gap): the nwell's left edge moves from x = -0.19 to 0.29 um,
+# and the labels are placed as usual.
+rename ::ufpac::cell_end ::ufpac::cell_end_unfaulted
+proc ::ufpac::cell_end {ports directions path} {
+    variable cell
+    variable well_overhang
+    variable nwell_bottom
+    variable nwell_top
+    if {$cell eq "CELL"} {
+        place_box [list -$well_overhang $nwell_bottom 0.29 $nwell_top]
+        ::magic::erase nwell
     }
     cell_end_unfaulted $ports $directions $path
 }
@@ -125,7 +176,23 @@ if {$pin eq ""} {
     fail "cell $cell has no input or output pin"
 }
 
-set names [list CELL $cell PIN $pin]
+# the two labels of select_swapped
+set inputs {}
+foreach port [dict get $info ports] {
+    if {[dict exists $info directions $port] && [dict get $info directions $port] eq "input"} {
+        lappend inputs $port
+    }
+}
+if {"S" in $inputs} {
+    set pair [list S [lindex [lsearch -all -inline -exact -not $inputs S] 0]]
+} else {
+    set pair [lrange $inputs 0 1]
+}
+if {$fault eq "select_swapped" && ([llength $pair] < 2 || "" in $pair)} {
+    fail "cell $cell has fewer than two inputs, so select_swapped has no labels to exchange"
+}
+
+set names [list CELL $cell PIN $pin FIRST [lindex $pair 0] SECOND [lindex $pair 1]]
 set summary [string map $names [string trim [dict get $faults $fault summary]]]
 set block [string map $names [string trim [dict get $faults $fault block]]]
 

@@ -8,7 +8,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set generator [file join $root faults generate.tcl]
 set copies [file join $root build tests generate]
-set faults {label_on_subcell rail_erased pin_off_track}
+set faults {label_on_subcell rail_erased pin_off_track select_swapped nwell_gap}
 
 cd $root
 file delete -force $copies
@@ -95,6 +95,17 @@ proc mag_label {path text} {
     error "no label $text in $path"
 }
 
+# The port index that Magic wrote after the text's label.
+proc mag_port {path text} {
+    set lines [split [read_text $path] \n]
+    foreach line $lines next [lrange $lines 1 end] {
+        if {[lindex $line 0] eq "rlabel" && [lindex $line end] eq $text && [lindex $next 0] eq "port"} {
+            return [lindex $next 1]
+        }
+    }
+    error "no port $text in $path"
+}
+
 proc overlap {x1 y1 x2 y2 bx1 by1 bx2 by2} {
     expr {$x1 < $bx2 && $x2 > $bx1 && $y1 < $by2 && $y2 > $by1}
 }
@@ -131,6 +142,16 @@ test generate-build-rail_erased {the rail_erased copy builds} -body {
 test generate-build-pin_off_track {the pin_off_track copy builds} -body {
     tree_copy pin_off_track [file join $here faults tgmux2_1_pin_off_track.patch]
     build_copy $copy(pin_off_track)
+} -result {0 tgmux2_1.mag}
+
+test generate-build-select_swapped {the select_swapped copy builds} -body {
+    tree_copy select_swapped [file join $here faults tgmux2_1_select_swapped.patch]
+    build_copy $copy(select_swapped)
+} -result {0 tgmux2_1.mag}
+
+test generate-build-nwell_gap {the nwell_gap copy builds} -body {
+    tree_copy nwell_gap [file join $here faults tgmux2_1_nwell_gap.patch]
+    build_copy $copy(nwell_gap)
 } -result {0 tgmux2_1.mag}
 
 # the faults in the built .mag
@@ -190,6 +211,41 @@ test generate-pin-off-track {the A0 pin's li and label sit one unit (0.005 um) r
     list $label_moved [expr {[llength $shifted] > 0 && [lsort $shifted] eq [lsort $added]}]
 } -result {1 1}
 
+test generate-select-swapped {the S and A0 labels sit at each other's places, keep their port indices, and the paint is unchanged} -body {
+    set top [file join $copy(select_swapped) lib tgmux2_1.mag]
+    set good [file join $clean lib tgmux2_1.mag]
+    list [expr {[mag_label $top S] eq [mag_label $good A0]}] \
+        [expr {[mag_label $top A0] eq [mag_label $good S]}] \
+        [mag_port $top A0] [mag_port $top S] [mag_port $good A0] [mag_port $good S] \
+        [expr {[mag_rects $top] eq [mag_rects $good]}]
+} -result {1 1 1 3 1 3 1}
+
+test generate-nwell-gap {the nwell starts at x = 0.29 um (58 units), and the VPB label is trimmed to it} -body {
+    set top [file join $copy(nwell_gap) lib tgmux2_1.mag]
+    set good [file join $clean lib tgmux2_1.mag]
+    set wells [lsearch -all -inline -index 0 -exact [mag_rects $top] nwell]
+    set starts [lmap rect $wells {lindex $rect 1}]
+
+    # the label keeps its clean place but for its left end, and one nwell rectangle holds it
+    set label [mag_label $top VPB]
+    lassign $label layer x1 y1 x2 y2
+    set held 0
+    foreach rect $wells {
+        lassign $rect - wx1 wy1 wx2 wy2
+        if {$wx1 <= $x1 && $wy1 <= $y1 && $wx2 >= $x2 && $wy2 >= $y2} {
+            set held 1
+        }
+    }
+    list [tcl::mathfunc::min {*}$starts] [expr {$label eq [lreplace [mag_label $good VPB] 1 1 58]}] $held
+} -result {58 1 1}
+
+# Cells with no select have their first two inputs exchanged.
+test generate-select-no-select {ptxor2_1 has its A and B labels exchanged} -body {
+    lassign [generate ptxor2_1 select_swapped] code output errors
+    list $code [string match "*The labels A and B of ptxor2_1 are exchanged*" $output] \
+        [string match {*dict set pins A \[dict get $pins B\]*} $output] $errors
+} -result {0 1 1 {}}
+
 # requests the generator cannot serve
 test generate-unknown-fault {an unknown fault fails with a message} -body {
     lassign [generate tgmux2_1 wire_cut] code output errors
@@ -223,6 +279,24 @@ test generate-no-signal-pin {a cell without an input or output pin fails with a 
     set status [catch {exec tclsh [file join $tree faults generate.tcl] supply_1 rail_erased} message options]
     list [lindex [dict get $options -errorcode] 0] [lindex [dict get $options -errorcode] 2] \
         [string match "*cell supply_1 has no input or output pin*" $message]
+} -result {CHILDSTATUS 1 1}
+
+# A buffer is added to a copy of the table, as the supply-only cell is above.
+test generate-select-one-input {select_swapped on a cell with one input fails with a message} -setup {
+    set tree [file join $copies buffer]
+    file mkdir [file join $tree faults] [file join $tree cells]
+    file copy $generator [file join $tree faults]
+    file copy [file join $root cells library.tcl] [file join $tree cells]
+    set handle [open [file join $tree cells library.tcl] a]
+    puts $handle {dict set ufpac::library buf_1 {function "X = A" ports {A VGND VNB VPB VPWR X} directions {A input X output} pass_nodes {} kit {} kit_sites 3 row_bound 3 target 3 drawn 0}}
+    close $handle
+    set handle [open [file join $tree cells buf_1.tcl] w]
+    puts $handle "ufpac::cell_begin buf_1 3"
+    close $handle
+} -body {
+    set status [catch {exec tclsh [file join $tree faults generate.tcl] buf_1 select_swapped} message options]
+    list [lindex [dict get $options -errorcode] 0] [lindex [dict get $options -errorcode] 2] \
+        [string match "*cell buf_1 has fewer than two inputs*" $message]
 } -result {CHILDSTATUS 1 1}
 
 cleanupTests

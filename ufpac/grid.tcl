@@ -65,21 +65,17 @@ proc qa::grid::boundary {cell} {
 
     set measured [expr {$y2 - $y1}]
     if {$measured == $height} {
-        qa::report::check pass height "[um $measured] um"
+        qa::report::check pass height "[qa::um $measured] um"
     } else {
-        qa::report::check fail height "[um $measured] um, not [um $height] um"
+        qa::report::check fail height "[qa::um $measured] um, not [qa::um $height] um"
     }
     set measured [expr {$x2 - $x1}]
     if {$measured > 0 && $measured % $site == 0} {
-        qa::report::check pass width "[um $measured] um, [expr {$measured / $site}] sites of [um $site] um"
+        qa::report::check pass width "[qa::um $measured] um, [expr {$measured / $site}] sites of [qa::um $site] um"
     } else {
-        qa::report::check fail width "[um $measured] um is not a whole number of [um $site] um sites"
+        qa::report::check fail width "[qa::um $measured] um is not a whole number of [qa::um $site] um sites"
     }
     return $rect
-}
-
-proc qa::grid::um {value} {
-    return [format %.3f [expr {$value / 1000.0}]]
 }
 
 # A rail is the met1 band that runs unbroken across the boundary at height y: at every x the
@@ -130,19 +126,19 @@ proc qa::grid::rail {paint boundary name y} {
 
     set check "rail $name"
     if {[llength $gaps]} {
-        set pieces [lmap gap $gaps {string cat [um [lindex $gap 0]] " to " [um [lindex $gap 1]]}]
-        qa::report::check fail $check "no met1 at y = [um $y] um from x = [join $pieces {, }] um, so the\
+        set pieces [lmap gap $gaps {string cat [qa::um [lindex $gap 0]] " to " [qa::um [lindex $gap 1]]}]
+        qa::report::check fail $check "no met1 at y = [qa::um $y] um from x = [join $pieces {, }] um, so the\
             rail does not run across the full width"
         return
     }
     set width [expr {$high - $low}]
     set centre [expr {($high + $low) / 2.0}]
-    set text "met1 from y = [um $low] to [um $high] um across x = [um $x1] to [um $x2] um,\
-        [um $width] um wide, centred on y = [um $centre] um"
+    set text "met1 from y = [qa::um $low] to [qa::um $high] um across x = [qa::um $x1] to [qa::um $x2] um,\
+        [qa::um $width] um wide, centred on y = [qa::um $centre] um"
     if {abs($width - $rail) < 0.5 && abs($centre - $y) < 0.5} {
         qa::report::check pass $check $text
     } else {
-        qa::report::check fail $check "$text, not [um $rail] um centred on y = [um $y] um"
+        qa::report::check fail $check "$text, not [qa::um $rail] um centred on y = [qa::um $y] um"
     }
 }
 
@@ -207,7 +203,7 @@ proc qa::grid::pins {cell paint} {
         }
         set pin [lmap i [qa::component $rects $index $seeds] {lindex $rects $i}]
         set found ""
-        lassign [bounds $pin] left bottom right top
+        lassign [qa::bounds $pin] left bottom right top
         set first [expr {int(ceil(($left + $half - $x_offset) / $x_pitch - 1e-9))}]
         set last [expr {int(floor(($right - $half - $x_offset) / $x_pitch + 1e-9))}]
         set lowest [expr {int(ceil(($bottom + $half - $y_offset) / $y_pitch - 1e-9))}]
@@ -224,25 +220,13 @@ proc qa::grid::pins {cell paint} {
         }
         if {$found ne ""} {
             lassign $found i j x y
-            qa::report::check pass "pin $name" "li1 holds a [um $square] um square on track pair ($i, $j)\
+            qa::report::check pass "pin $name" "li1 holds a [qa::um $square] um square on track pair ($i, $j)\
                 at [qa::um $x $y]"
         } else {
-            qa::report::check fail "pin $name" "no [um $square] um square of its li1, which spans\
+            qa::report::check fail "pin $name" "no [qa::um $square] um square of its li1, which spans\
                 [qa::um $left $bottom $right $top], is centred on an li1 track pair"
         }
     }
-}
-
-proc qa::grid::bounds {rects} {
-    set left Inf; set bottom Inf; set right -Inf; set top -Inf
-    foreach rect $rects {
-        lassign $rect x1 y1 x2 y2
-        set left [expr {min($left, $x1)}]
-        set bottom [expr {min($bottom, $y1)}]
-        set right [expr {max($right, $x2)}]
-        set top [expr {max($top, $y2)}]
-    }
-    return [list $left $bottom $right $top]
 }
 
 # The li1 tracks in nanometres, read from the platform's make_tracks.tcl at every run.

@@ -144,7 +144,7 @@ proc qa::ports::order {cell} {
 proc qa::ports::compare {cell order schematics} {
     set name [dict get $cell name]
     foreach schematic $schematics {
-        if {[catch {subckt_pins $schematic $name} pins]} {
+        if {[catch {qa::subckt_pins $schematic $name} pins]} {
             qa::report::check error schematic $pins
             return
         }
@@ -160,47 +160,4 @@ proc qa::ports::compare {cell order schematics} {
         return
     }
     qa::report::check error schematic "no .subckt $name in [join $schematics {, }]"
-}
-
-# The pins of subcircuit name in a SPICE or CDL file, or nothing when the file has none.
-proc qa::ports::subckt_pins {path name} {
-    if {![file isfile $path] || [catch {open $path} handle]} {
-        error "cannot read the schematic $path"
-    }
-    set text [read $handle]
-    close $handle
-
-    # continuation lines join the line above
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string index [string trimleft $line] 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] ne ".subckt"} {
-            continue
-        }
-        if {[llength $words] < 2 || ![regexp {^[A-Za-z0-9_$.]+$} [lindex $words 1]]} {
-            error "garbled .subckt line in $path: $line"
-        }
-        if {[lindex $words 1] ne $name} {
-            continue
-        }
-        set pins {}
-        foreach word [lrange $words 2 end] {
-            if {[string match *=* $word]} {
-                break
-            }
-            lappend pins $word
-        }
-        if {[llength $pins] == 0} {
-            error "the .subckt line of $name in $path has no pins"
-        }
-        return $pins
-    }
-    return {}
 }

@@ -1,0 +1,68 @@
+# lvs: signoff's lvs check on every cell given, in one configuration, each cell against the
+# schematic whose .subckt has its name, read item by item from report.json.
+
+namespace eval qa::lvs {
+    variable items {}
+    variable problem ""
+}
+
+proc qa::lvs::prepare {cells schematics} {
+    variable items
+    variable problem
+    set entries {}
+    foreach cell $cells {
+        set name [dict get $cell name]
+        if {[catch {qa::schematic_of $name $schematics} schematic] || $schematic eq ""} {
+            continue
+        }
+        set entry [dict create name $name layout [dict get $cell path] schematic [file normalize $schematic]]
+        set lef [file join [file dirname [dict get $cell folder]] lef $name.lef]
+        if {[file isfile $lef]} {
+            dict set entry lef [file normalize $lef]
+        }
+        lappend entries $entry
+    }
+    if {[llength $entries] == 0} {
+        return
+    }
+    if {[catch {qa::signoff_checks lvs qa-lvs $entries lvs} found]} {
+        set problem $found
+    } else {
+        set items [dict get $found lvs]
+    }
+}
+
+proc qa::lvs::run {cell schematics} {
+    variable items
+    variable problem
+    set name [dict get $cell name]
+    if {[llength $schematics] == 0} {
+        qa::report::check error schematic "no schematic was given, so there is nothing to match"
+        return
+    }
+    if {[catch {qa::schematic_of $name $schematics} schematic]} {
+        qa::report::check error schematic $schematic
+        return
+    }
+    if {$schematic eq ""} {
+        qa::report::check error schematic "no .subckt $name in [join $schematics {, }]"
+        return
+    }
+    qa::report::note "matched against the .subckt $name of $schematic by signoff run --only lvs"
+    if {$problem ne ""} {
+        qa::report::check error signoff $problem
+        return
+    }
+
+    set mine 0
+    foreach item $items {
+        lassign $item item_name status text
+        if {$item_name eq $name || [string match $name/* $item_name]} {
+            qa::report::check $status "lvs $item_name" "signoff says \"$text\""
+            incr mine
+        }
+    }
+    if {$mine == 0} {
+        qa::report::check error signoff "signoff's report.json has no lvs item for $name"
+    }
+}
