@@ -10,7 +10,7 @@ define timed
 	@TIMEFORMAT=$$'stage $(1): wall %R s, cpu %U s user + %S s system'; time ( $(2) )
 endef
 
-.PHONY: all lib lef unit ports grid test signoff clean
+.PHONY: all lib lef unit ports grid wells lvs abut test signoff clean
 
 all: lef
 	$(MAKE) signoff
@@ -33,8 +33,8 @@ unit:
 	$(call timed,unit tests,tclsh tests/all.tcl)
 
 # the QA kit over the drawn cells; Magic's own messages are left out of the console
-ports grid:
-	$(call timed,ufpac $@,set -o pipefail; $(MAGIC) ufpac.tcl $@ $(CELLS:%=lib/%) $(if $(filter ports,$@),$(CELLS:%=spice/%.spice)) </dev/null 2>&1 \
+ports grid wells lvs abut:
+	$(call timed,ufpac $@,set -o pipefail; $(MAGIC) ufpac.tcl $@ $(CELLS:%=lib/%) $(if $(filter ports lvs,$@),$(CELLS:%=spice/%.spice)) </dev/null 2>&1 \
 		| grep -E '^(PASS|FAIL|ERROR|ufpac) ')
 
 signoff:
@@ -45,6 +45,9 @@ test:
 	$(MAKE) lib
 	$(MAKE) ports
 	$(MAKE) grid
+	$(MAKE) wells
+	$(MAKE) lvs
+	$(MAKE) abut
 	$(MAKE) signoff
 
 clean:

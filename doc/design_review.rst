@@ -9,10 +9,11 @@ or run belongs to a part that is not built yet, the row names the part and the r
 
 Four cells are drawn (tgmux2_1, ptxor2_1, gdiand2_1 and ptxnor2_1). They pass signoff's drawn
 checks (drc, abutment, lvs, pex, lef, original) and its logic check in every CI run. Of the QA
-kit, the entry point ``ufpac.tcl`` with its reports, the ports and grid commands and the fault
-generator's first three faults (label_on_subcell, rail_erased, pin_off_track) are built. The
-kit's other commands, the fault matrix, the characteriser and Liberty, the swing benches, the
-routed block and its study, the kit survey and the kit comparison are not built yet.
+kit, the entry point ``ufpac.tcl`` with its reports, the ports, grid, wells, lvs and abut
+commands and five faults of the generator (label_on_subcell, rail_erased, pin_off_track,
+select_swapped, nwell_gap) are built. The lef command, ``make access``, the lef_pin_moved
+fault, the fault matrix, the characteriser and Liberty, the swing benches, the routed block
+and its study, the kit survey and the kit comparison are not built yet.
 
 The second review's cases, and the choice of gdiand2_1's circuit after the third, were simulated
 with short ngspice decks in ``doc/review/``. Each deck runs from the repository's root as
@@ -57,12 +58,20 @@ the row template, the QA kit's commands, the widths and the budget.
        coverage. Each point of a junction edge from y = -0.19 to 2.91 um must be covered by nsdm
        or psdm on both sides. Widths and notches are left to drc.
      - grid reads areaid.standardc from the GDS that Magic writes for the cell, which for a kit
-       cell is its bytes of the kit's GDS, and judges rails and pins on paint. It passes on the
-       four drawn cells in each CI run (``make grid``), and ``tests/ufpac.test`` runs it on test
-       cells just past each limit. The wells command is not built yet. Its test cases will
-       carry the implant rule, with a good cell beside the tap, which must pass, and one case
-       for each kind of implant break.
-     - ``release:ufpac:wells``
+       cell is its bytes of the kit's GDS, and judges rails and pins on paint. wells judges
+       nwell, nsdm, psdm and the taps in the GDS Magic writes for its rows. Both pass on the
+       four drawn cells in each CI run (``make grid``, ``make wells``). ``tests/ufpac.test``
+       runs grid on test cells just past each limit, and ``tests/wells.test`` has a good cell
+       beside the tap, which passes, and a cell whose nsdm stops 0.005 um short, which fails.
+       The implant rule as the fix words it cannot be met. Every hd cell, ours and the kit's,
+       leaves its edge bare from y = 1.015 to 1.355 um, and the tap covers only up to 0.975 um
+       and from 1.395 um, so a rule that every point is covered on both sides fails every
+       junction, and one that asks both sides to agree fails every tap junction, which drc
+       passes. wells therefore judges the cell's own edge at each junction: nsdm or psdm must
+       cover it wherever the row template's edge has an implant (y = -0.19 to 1.015 um and
+       1.355 to 2.91 um), and the neighbour's edge is not judged. Over the kit, 86 of 437
+       cells end their implants elsewhere (flip-flops, latches, decaps and the taps) and fail.
+     - None.
    * - R3. The nwell_gap fault opened no gap. A neighbour's nwell reaches 0.19 um past its
        boundary, so pulling our left edge back from -0.19 to -0.09 um still overlaps a tap by
        0.28 um and our mirror by 0.18 um. A kit inverter copy with that edit passed drc,
@@ -72,11 +81,15 @@ the row template, the QA kit's commands, the widths and the budget.
      - The fault is defined by the gap it leaves. It moves the nwell's left edge to
        x = 0.29 um, 0.1 um past a neighbour's overhang. The just-past-limit test case puts the
        edge at x = 0.195 um.
-     - Not built yet. The nwell_gap ``[[fault]]`` entry on tgmux2_1 comes with the wells
-       command, whose tests put the edge at 0.195 um and at 0.19 um. The fault matrix carries
-       the fault over all cells.
-     - ``release:fault:nwell_gap``, ``release:ufpac:wells``, ``release:study:fault_matrix``,
-       ``ufpac:spec:*``
+     - The nwell_gap ``[[fault]]`` entry on tgmux2_1, which wells catches in each CI run.
+       ``tests/wells.test`` puts the edge at 0.195 um, where each of the seven junctions that
+       face a neighbour's overhang breaks with a gap of 0.005 um, and at 0.19 um, where those
+       seven join. At 0.19 um the cell still fails beside its own mirror, left edge to left
+       edge, where both edges are pulled in and leave a real gap of 0.38 um. In our cells the
+       moved edge also leaves the leftmost PMOS strip (from x = 0.135 um) partly outside the
+       well, so drc and lvs fail the fault too. The fault matrix carries the fault over all
+       cells.
+     - ``release:study:fault_matrix``, ``ufpac:spec:*``
    * - R4. A single hvt pass PMOS cannot meet the swing rule at ss. In gdiand2_1 with A = 0 the
        PMOS passes a low. At ss (1.60 V, 100 C) pfet_01v8_hvt gives a low of 0.629 V and
        nfet_01v8 a high of 1.018 V. That span of 0.389 V cannot clear the restoring inverter's
@@ -154,10 +167,10 @@ the row template, the QA kit's commands, the widths and the budget.
        abut over a fixed list of 40, with ``make survey-all`` for the rest. Its report says
        which cells each command covered. The matrix shares one signoff run per copy among lef,
        lvs and abut, and runs it only where the cheap commands missed and on the tgmux2_1 row.
-     - Not built yet. The survey and the matrix will print their stage times through
-       ``make test``, and the survey report lists each cell not run with the reason.
-     - ``release:study:kit_survey``, ``release:study:fault_matrix``, ``release:ufpac:lvs``,
-       ``release:ufpac:lef``
+     - lvs runs one configuration for all the cells given (``make lvs`` and the lvs tests).
+       The survey and the matrix will print their stage times through ``make test``, and the
+       survey report lists each cell not run with the reason.
+     - ``release:study:kit_survey``, ``release:study:fault_matrix``, ``release:ufpac:lef``
    * - R9. Kit-derived layouts are judged as the kit's original GDS. A kit ``.mag`` carries
        GDS_FILE, GDS_START and GDS_END, and Magic then writes the kit's original bytes. A nand2_1
        copy with A and B exchanged passed the lvs match item (its port_order item failed), and
@@ -171,9 +184,11 @@ the row template, the QA kit's commands, the widths and the budget.
      - The select_swapped run on tgmux2_1, made once outside CI. With S and A0 exchanged, lvs
        fails on the device terminals of both ports and the port_order item passes.
        ``tests/ufpac.test`` copies the kit's inv_1 out of ``$PDK_ROOT`` at run time and runs
-       ports and grid on the copy, whose reports name the scratch copy they judged. The lvs test
-       case on an edited kit copy comes with the lvs command, and the ``[[fault]]`` entry with it.
-     - ``release:fault:select_swapped``, ``release:ufpac:lvs``
+       ports and grid on the copy, whose reports name the scratch copy they judged.
+       ``tests/lvs_abut.test`` copies the kit's nand2_1 with A and B exchanged, and lvs fails it
+       on the scratch copy with devices wired differently. The select_swapped ``[[fault]]``
+       entry on tgmux2_1 is caught by lvs in each CI run.
+     - None.
 
 Second review
 -------------
@@ -305,10 +320,13 @@ faults.
        signoff's placed array gives the cell. A missing position gets a ``tool:`` row, and an
        array framed by taps stands in for it, run with Magic's full DRC and with the KLayout
        deck with both switches.
-     - signoff's drc and abutment checks, which abut will run, pass on the four drawn cells in
-       each CI run. abut on the four central cells, and its count of neighbour positions, are
-       not built yet.
-     - ``release:ufpac:abut``
+     - abut on the four drawn cells in each CI run (``make abut``). Its reports state the
+       positions from signoff's ``abutment/placed.gds``, where each copy of the cell is told
+       by its licon cuts. tgmux2_1 and gdiand2_1 meet themselves in E, W, N and S, and ptxor2_1
+       and ptxnor2_1 in NW as well, so the other diagonals go to the tap-framed array, which
+       passes under both decks for all four. ``tests/lvs_abut.test`` reads the positions of
+       tgmux2_1.
+     - ``release:tool:abutment_diagonals``
    * - T2. The all-source energy broke the arcs check's band on diffusion inputs. In tgmux2_1 at
        tt with 4 fF, S = 0 and A1 = 0, A0 is ramped in 0.1 ns. The supplies give 32.2 fJ for
        rise plus fall, so signoff's figure is 32.2 fJ less 13.0 fJ of load, 19.2 fJ. A0's source
@@ -374,7 +392,9 @@ faults.
      - abut runs one configuration per cell. lvs and lef, whose items are named by cell, still
        run one configuration for a glob. The survey states the count of junctions laid for each
        cell.
-     - Not built yet. The abut test with a glob of a good and a faulty cell, which must give
-       PASS and FAIL, comes with the abut command, and the junction counts come with the
-       survey.
-     - ``release:ufpac:abut``, ``release:study:kit_survey``
+     - ``tests/lvs_abut.test`` runs abut on a glob of tgmux2_1 and a copy with the nwell_gap
+       fault, which give PASS and FAIL, each from its own configuration. Each report counts
+       the side-by-side junctions at which the cell meets a neighbour in signoff's placed array
+       (27 for tgmux2_1), because signoff states its own count (15) only on items that pass.
+       The survey's counts come with the survey.
+     - ``release:study:kit_survey``

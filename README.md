@@ -37,16 +37,19 @@ A cell is a `.mag` path, with or without the extension, or a kit cell's name, wh
 |---|---|
 | ports | a label that does not sit on the top cell's own paint of its layer (over nothing, or over a subcell only), a missing VPWR, VGND, VPB or VNB port, clashing port indices, and a port order other than the schematic's `.subckt` line |
 | grid | a height other than 2.72 um, a width that is not a whole number of 0.46 um sites, VGND and VPWR met1 rails that are not 0.48 um wide centred on y = 0 and 2.72 um across the full width, a signal pin whose li1 holds no 0.17 um square centred on an li1 track pair (read from `$FLOW_HOME/platforms/sky130hd/make_tracks.tcl` at each run), and areaid.standardc that does not cover the boundary in the GDS Magic writes |
+| wells | placed in hd rows beside itself, its mirror, the tap and three kit cells, with flipped rows above and below: a break in nwell across any junction, a point of a junction edge that an implant covers on one side only, and an nwell region with no tap, judged on the GDS Magic writes |
+| lvs | what signoff's lvs check fails, each cell against the schematic whose `.subckt` has its name, in one signoff run for all the cells given |
+| abut | what signoff's drc and abutment checks fail, in one signoff run for each cell, and Magic's full rules or the kit's KLayout deck on our own tap-framed 3 by 3 mirrored array when signoff's placed array leaves out one of its eight neighbour positions |
 
-Each cell gets a report, `build/ufpac/COMMAND/CELL.rpt` under the current folder, with one line for every check (its verdict and what it measured, or why it did not run) and a last line `PASS COMMAND CELL`, `FAIL COMMAND CELL` or `ERROR COMMAND CELL`. ports also writes the port order as created to `build/ufpac/ports/CELL.order`. The console gets the same verdict line for each cell, with the first failing check, and a count at the end, among Magic's own messages. Magic exits with 0 when every check of every cell passed, 1 when one failed and 2 when one could not run: an unknown command, no cell, a pattern that matched nothing, a missing or unreadable file, a garbled `.mag`, a kit name the kit lacks, unreadable tracks, or PDK_ROOT or FLOW_HOME unset.
+Each cell gets a report, `build/ufpac/COMMAND/CELL.rpt` under the current folder, with one line for every check (its verdict and what it measured, or why it did not run) and a last line `PASS COMMAND CELL`, `FAIL COMMAND CELL` or `ERROR COMMAND CELL`. ports also writes the port order as created to `build/ufpac/ports/CELL.order`. lvs and abut write their signoff configurations into `build/ufpac/COMMAND/run/`, named `qa-lvs` and `qa-abut-CELL` so that no row of `signoff/pending` applies to them, and take each item's verdict from `build/signoff/NAME/report.json`, quoting its text. A cell's LEF for them is `lef/CELL.lef` beside the cell's folder. The console gets the same verdict line for each cell, with the first failing check, and a count at the end, among Magic's own messages. Magic exits with 0 when every check of every cell passed, 1 when one failed and 2 when one could not run: an unknown command, no cell, a pattern that matched nothing, a missing or unreadable file, a garbled `.mag`, a kit name the kit lacks, unreadable tracks, or PDK_ROOT or FLOW_HOME unset.
 
 Give the rc file's path through `$PDK_ROOT` as above. When PDK_ROOT is unset and the path is written out in full, `sky130A.magicrc` cannot find its tech file and Magic quits with exit status 0 before `ufpac.tcl` runs, so no check is made and nothing says so.
 
 A `.mag` outside `$PDK_ROOT` that carries GDS_FILE, GDS_START or GDS_END would be written by Magic as those bytes of the kit's GDS rather than as its paint. Such a cell is judged from a scratch copy without them, and its report says so.
 
-`make ports` and `make grid` run the two commands over the drawn cells, and `make test` runs both.
+`make ports`, `make grid`, `make wells`, `make lvs` and `make abut` run each command over the drawn cells, and `make test` runs all five.
 
-`faults/generate.tcl CELL FAULT` prints a patch that plants one fault in a copy of a cell's layout script (label_on_subcell, rail_erased, pin_off_track). The patches for tgmux2_1 are committed in `tests/faults/`, and signoff's faults check plants each one and expects the QA kit to catch it.
+`faults/generate.tcl CELL FAULT` prints a patch that plants one fault in a copy of a cell's layout script (label_on_subcell, rail_erased, pin_off_track, select_swapped, nwell_gap). The patches for tgmux2_1 are committed in `tests/faults/`, and signoff's faults check plants each one and expects the QA kit command named in `signoff/ufpac.toml` to catch it.
 
 ## Sign-off
 
