@@ -108,6 +108,15 @@ test abut-positions {the report states the neighbour positions signoff's array g
     lines $folder abut tgmux2_1 {note: signoff's placed array sets the cell against itself*}
 } -result [list {note: signoff's placed array sets the cell against itself in 4 of the eight neighbour positions of a 3 by 3 mirrored array (E, W, N, S); NE, NW, SE, SW are missing, so our own tap-framed 3 by 3 mirrored array stands in for them}]
 
+# A filler has no licon, so its copies in the placed array are told by the mcon cuts on its
+# rails.
+set filler [ufpac $folder [list abut sky130_fd_sc_hd__fill_1]]
+test abut-filler {a cell without licon is found in the placed array by its mcon cuts} -body {
+    list [lindex $filler 0] [llength [lines $folder abut sky130_fd_sc_hd__fill_1 \
+        {note: signoff's placed array sets the cell against itself in all eight neighbour positions*}]] \
+        [lindex [report $folder abut sky130_fd_sc_hd__fill_1] end]
+} -result {0 1 {PASS abut sky130_fd_sc_hd__fill_1}}
+
 # a stand-in signoff
 proc fake {command cell report arguments} {
     global folder cases

@@ -69,7 +69,8 @@ proc qa::abut::run {cell schematics} {
 # it, and in both on a diagonal), the side-by-side junctions at which it meets any cell, and
 # how many of those are between two copies. Each placed cell is found by its areaid.standardc
 # or boundary rectangle, a copy of ours by its size and its own licon cuts inside it, which
-# also tell its orientation.
+# also tell its orientation. A cell with no licon, such as a filler, is told by its mcon cuts,
+# which sit on the rails, so those on its top and bottom edges count as inside.
 proc qa::abut::placed_array {cell placed own} {
     variable positions
     variable orientations
@@ -79,15 +80,22 @@ proc qa::abut::placed_array {cell placed own} {
     }
     lassign [boundary $cell] width height
 
-    set structures [qa::read_gds $own {66/44}]
-    set cuts [lmap rect [qa::gds_rects $structures $name 66/44] {centre $rect}]
+    set structures [qa::read_gds $own {66/44 67/44}]
+    set edges 0
+    foreach layer {66/44 67/44} {
+        set cuts [lmap rect [qa::gds_rects $structures $name $layer] {centre $rect}]
+        if {[llength $cuts]} {
+            break
+        }
+        set edges 1
+    }
     if {[llength $cuts] == 0} {
-        error "$name has no licon cut, so its orientation cannot be told in the placed array"
+        error "$name has no licon or mcon cut, so its orientation cannot be told in the placed array"
     }
 
-    set structures [qa::read_gds $placed {66/44 81/4 235/4}]
+    set structures [qa::read_gds $placed [list $layer 81/4 235/4]]
     set top [top_structure $structures]
-    set licons [qa::gds_rects $structures $top 66/44]
+    set licons [qa::gds_rects $structures $top $layer]
     set index [qa::index $licons 2000]
     set outlines {}
     set boxes {}
@@ -108,7 +116,8 @@ proc qa::abut::placed_array {cell placed own} {
         set inside {}
         foreach i [qa::near $index $box] {
             lassign [centre [lindex $licons $i]] cx cy
-            if {$cx > $x && $cx < $x + $width && $cy > $y && $cy < $y + $height} {
+            if {$cx > $x && $cx < $x + $width && ($edges ? $cy >= $y && $cy <= $y + $height
+                    : $cy > $y && $cy < $y + $height)} {
                 lappend inside "[expr {round($cx)}] [expr {round($cy)}]"
             }
         }
