@@ -37,7 +37,7 @@ A cell is a `.mag` path, with or without the extension, or a kit cell's name, wh
 |---|---|
 | ports | a label that does not sit on the top cell's own paint of its layer (over nothing, or over a subcell only), a missing VPWR, VGND, VPB or VNB port, clashing port indices, and a port order other than the schematic's `.subckt` line |
 | grid | a height other than 2.72 um, a width that is not a whole number of 0.46 um sites, VGND and VPWR met1 rails that are not 0.48 um wide centred on y = 0 and 2.72 um across the full width, a signal pin whose li1 holds no 0.17 um square centred on an li1 track pair (read from `$FLOW_HOME/platforms/sky130hd/make_tracks.tcl` at each run), and areaid.standardc that does not cover the boundary in the GDS Magic writes |
-| wells | placed in hd rows beside itself, its mirror, the tap and three kit cells, with flipped rows above and below: a break in nwell across any junction, a point of a junction edge that an implant covers on one side only, and an nwell region with no tap, judged on the GDS Magic writes |
+| wells | placed in hd rows beside itself, its mirror, the tap and three kit cells, with flipped rows above and below: a break in nwell across any junction, a stretch of the cell's own edge left bare by nsdm and psdm where the row template's edge has an implant (y = -0.19 to 1.015 um and 1.355 to 2.91 um), and an nwell region with no n tap or a substrate with no p tap, judged on the GDS Magic writes; a cell that is not one row high cannot be placed and is an error |
 | lvs | what signoff's lvs check fails, each cell against the schematic whose `.subckt` has its name, in one signoff run for all the cells given |
 | abut | what signoff's drc and abutment checks fail, in one signoff run for each cell, and Magic's full rules or the kit's KLayout deck on our own tap-framed 3 by 3 mirrored array when signoff's placed array leaves out one of its eight neighbour positions |
 
