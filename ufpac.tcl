@@ -8,7 +8,9 @@ namespace eval qa {
     variable root [file dirname [file normalize [info script]]]
     variable commands {}
     variable supplies {VPWR VGND VPB VNB}
-    variable schematic_types {.spice .sp .cdl .cir}
+
+    # files given beside the cells, by kind and extension
+    variable file_types {schematic {.spice .sp .cdl .cir} lef {.lef}}
 
     # type names of the tech file: alias to canonical name, and each contact's residues
     variable canonical {}
@@ -884,6 +886,20 @@ proc qa::pieces {rects index} {
     return $pieces
 }
 
+# The parts of rects that covering leaves bare.
+proc qa::uncovered_all {covering rects} {
+    set pieces {}
+    foreach rect $rects {
+        lappend pieces {*}[uncovered $covering $rect]
+    }
+    return $pieces
+}
+
+proc qa::centre {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
 # The bounding box of rects.
 proc qa::bounds {rects} {
     set left Inf; set bottom Inf; set right -Inf; set top -Inf
@@ -935,12 +951,36 @@ proc qa::uncovered {rects target} {
                     break
                 }
             }
-            if {!$hit} {
+            if {$hit} {
+                continue
+            }
+            # a gap just above the last one in this column grows it
+            if {[llength $gaps] && [lindex $gaps end 0] == $left && [lindex $gaps end 3] == $bottom} {
+                lset gaps end 3 $top
+            } else {
                 lappend gaps [list $left $bottom $right $top]
             }
         }
     }
-    return $gaps
+
+    # columns of the same height side by side become one rectangle
+    set merged {}
+    foreach gap [lsort -real -index 0 $gaps] {
+        lassign $gap left bottom right top
+        set joined 0
+        for {set k 0} {$k < [llength $merged]} {incr k} {
+            lassign [lindex $merged $k] p1 q1 p2 q2
+            if {$p2 == $left && $q1 == $bottom && $q2 == $top} {
+                lset merged $k 2 $right
+                set joined 1
+                break
+            }
+        }
+        if {!$joined} {
+            lappend merged $gap
+        }
+    }
+    return $merged
 }
 
 # A length, point or rectangle in um for reports.
@@ -978,7 +1018,15 @@ proc qa::job {command argument} {
     return $job
 }
 
-proc qa::run_cell {command job schematics} {
+# The files given of one kind.
+proc qa::given {files kind} {
+    variable file_types
+    return [lmap path $files {
+        expr {[string tolower [file extension $path]] in [dict get $file_types $kind] ? $path : [continue]}
+    }]
+}
+
+proc qa::run_cell {command job files} {
     if {[dict get $job name] eq ""} {
         puts "ERROR $command [dict get $job argument]: [dict get $job problem]"
         return ERROR
@@ -992,7 +1040,14 @@ proc qa::run_cell {command job schematics} {
     foreach note [dict get $cell notes] {
         report::note $note
     }
-    if {[catch {${command}::run $cell $schematics} message]} {
+    set unread [lmap path $files {
+        expr {[lsearch -exact [concat {*}[lmap kind [set ${command}::reads] {given $files $kind}]] $path] < 0 ? $path : [continue]}
+    }]
+    if {[llength $unread]} {
+        report::note "$command reads no [join [lsort -unique [lmap path $unread {file extension $path}]] { or }] file, so\
+            [join $unread {, }] was not read"
+    }
+    if {[catch {${command}::run $cell $files} message]} {
         report::check error run "the command stopped: $message"
     }
     return [finish_cell]
@@ -1010,7 +1065,7 @@ proc qa::finish_cell {} {
 
 proc qa::main {arguments} {
     variable commands
-    variable schematic_types
+    variable file_types
     set command [lindex $arguments 0]
     if {$command eq ""} {
         puts stderr "usage: magic -dnull -noconsole -rcfile RC ufpac.tcl COMMAND CELL..., COMMAND one of [join $commands {, }]"
@@ -1028,10 +1083,10 @@ proc qa::main {arguments} {
     }
 
     set cells {}
-    set schematics {}
+    set files {}
     foreach argument [lrange $arguments 1 end] {
-        if {[string tolower [file extension $argument]] in $schematic_types} {
-            lappend schematics $argument
+        if {[string tolower [file extension $argument]] in [concat {*}[dict values $file_types]]} {
+            lappend files $argument
         } else {
             lappend cells $argument
         }
@@ -1054,12 +1109,12 @@ proc qa::main {arguments} {
                 lappend ready [dict get $job cell]
             }
         }
-        ${command}::prepare $ready $schematics
+        ${command}::prepare $ready $files
     }
 
     set counts {PASS 0 FAIL 0 ERROR 0}
     foreach job $jobs {
-        dict incr counts [run_cell $command $job $schematics]
+        dict incr counts [run_cell $command $job $files]
     }
     puts "ufpac $command: [llength $cells] cells, [dict get $counts PASS] passed,\
         [dict get $counts FAIL] failed, [dict get $counts ERROR] could not run"

@@ -185,7 +185,7 @@ the row template, the QA kit's commands, the widths and the budget.
        fails on the device terminals of both ports and the port_order item passes.
        ``tests/ufpac.test`` copies the kit's inv_1 out of ``$PDK_ROOT`` at run time and runs
        ports and grid on the copy, whose reports name the scratch copy they judged.
-       ``tests/lvs_abut.test`` copies the kit's nand2_1 with A and B exchanged, and lvs fails it
+       ``tests/signoff_runs.test`` copies the kit's nand2_1 with A and B exchanged, and lvs fails it
        on the scratch copy with devices wired differently. The select_swapped ``[[fault]]``
        entry on tgmux2_1 is caught by lvs in each CI run.
      - None.
@@ -324,7 +324,7 @@ faults.
        positions from signoff's ``abutment/placed.gds``, where each copy of the cell is told
        by its licon cuts. tgmux2_1 and gdiand2_1 meet themselves in E, W, N and S, and ptxor2_1
        and ptxnor2_1 in NW as well, so the other diagonals go to the tap-framed array, which
-       passes under both decks for all four. ``tests/lvs_abut.test`` reads the positions of
+       passes under both decks for all four. ``tests/signoff_runs.test`` reads the positions of
        tgmux2_1.
      - ``release:tool:abutment_diagonals``
    * - T2. The all-source energy broke the arcs check's band on diffusion inputs. In tgmux2_1 at
@@ -392,7 +392,7 @@ faults.
      - abut runs one configuration per cell. lvs and lef, whose items are named by cell, still
        run one configuration for a glob. The survey states the count of junctions laid for each
        cell.
-     - ``tests/lvs_abut.test`` runs abut on a glob of tgmux2_1 and a copy with the nwell_gap
+     - ``tests/signoff_runs.test`` runs abut on a glob of tgmux2_1 and a copy with the nwell_gap
        fault, which give PASS and FAIL, each from its own configuration. Each report counts
        the side-by-side junctions at which the cell meets a neighbour in signoff's placed array
        (27 for tgmux2_1), because signoff states its own count (15) only on items that pass.

@@ -4,6 +4,7 @@
 # own tap-framed 3 by 3 array, with Magic's full rules and the kit's KLayout deck.
 
 namespace eval qa::abut {
+    variable reads {}
     variable tap sky130_fd_sc_hd__tapvpwrvgnd_1
     variable deck {sky130A libs.tech klayout drc sky130A_mr.drc}
 
@@ -14,7 +15,7 @@ namespace eval qa::abut {
     variable orientations {N {1 1} FN {-1 1} FS {1 -1} S {-1 -1}}
 }
 
-proc qa::abut::run {cell schematics} {
+proc qa::abut::run {cell files} {
     variable positions
     set name [dict get $cell name]
     set entry [dict create name $name layout [dict get $cell path]]
@@ -83,7 +84,7 @@ proc qa::abut::placed_array {cell placed own} {
     set structures [qa::read_gds $own {66/44 67/44}]
     set edges 0
     foreach layer {66/44 67/44} {
-        set cuts [lmap rect [qa::gds_rects $structures $name $layer] {centre $rect}]
+        set cuts [lmap rect [qa::gds_rects $structures $name $layer] {qa::centre $rect}]
         if {[llength $cuts]} {
             break
         }
@@ -115,7 +116,7 @@ proc qa::abut::placed_array {cell placed own} {
         set box [list $x $y [expr {$x + $width}] [expr {$y + $height}]]
         set inside {}
         foreach i [qa::near $index $box] {
-            lassign [centre [lindex $licons $i]] cx cy
+            lassign [qa::centre [lindex $licons $i]] cx cy
             if {$cx > $x && $cx < $x + $width && ($edges ? $cy >= $y && $cy <= $y + $height
                     : $cy > $y && $cy < $y + $height)} {
                 lappend inside "[expr {round($cx)}] [expr {round($cy)}]"
@@ -211,11 +212,6 @@ proc qa::abut::placed_array {cell placed own} {
 
     set met [lmap position [dict keys $positions] {expr {$position in $met ? $position : [continue]}}]
     return [list $met $junctions $between]
-}
-
-proc qa::abut::centre {rect} {
-    lassign $rect x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
 # The structure that no other places.

@@ -4,6 +4,7 @@
 source [file join $qa::root cells template.tcl]
 
 namespace eval qa::grid {
+    variable reads {}
     # nanometres
     variable height 2720
     variable site 460
@@ -13,11 +14,8 @@ namespace eval qa::grid {
     variable areaid 81/4
 }
 
-proc qa::grid::run {cell schematics} {
+proc qa::grid::run {cell files} {
     variable height
-    if {[llength $schematics]} {
-        qa::report::note "grid reads no schematic, so [join $schematics {, }] was not read"
-    }
     set paint [qa::flat_paint $cell]
     set boundary [boundary $cell]
     if {$boundary eq ""} {

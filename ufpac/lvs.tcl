@@ -2,13 +2,15 @@
 # schematic whose .subckt has its name, read item by item from report.json.
 
 namespace eval qa::lvs {
+    variable reads {schematic}
     variable items {}
     variable problem ""
 }
 
-proc qa::lvs::prepare {cells schematics} {
+proc qa::lvs::prepare {cells files} {
     variable items
     variable problem
+    set schematics [qa::given $files schematic]
     set entries {}
     foreach cell $cells {
         set name [dict get $cell name]
@@ -32,9 +34,10 @@ proc qa::lvs::prepare {cells schematics} {
     }
 }
 
-proc qa::lvs::run {cell schematics} {
+proc qa::lvs::run {cell files} {
     variable items
     variable problem
+    set schematics [qa::given $files schematic]
     set name [dict get $cell name]
     if {[llength $schematics] == 0} {
         qa::report::check error schematic "no schematic was given, so there is nothing to match"

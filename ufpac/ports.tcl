@@ -1,8 +1,11 @@
 # ports: every label on the top cell's own paint, the four supplies, and the port order.
 
-namespace eval qa::ports {}
+namespace eval qa::ports {
+    variable reads {schematic}
+}
 
-proc qa::ports::run {cell schematics} {
+proc qa::ports::run {cell files} {
+    set schematics [qa::given $files schematic]
     foreach label [dict get $cell labels] {
         judge_label $cell $label
     }

@@ -23,11 +23,12 @@ proc qa::report::note {text} {
     lappend lines "note: $text"
 }
 
-# verdict is pass, fail, error (the check could not run) or skip (not asked for).
+# verdict is pass, fail, error (the check could not run), skip (not asked for) or finding (a
+# labelled finding that does not bear on the verdict).
 proc qa::report::check {verdict name text} {
     variable lines
     variable verdicts
-    set words {pass PASS fail FAIL error ERROR skip {NOT RUN}}
+    set words {pass PASS fail FAIL error ERROR skip {NOT RUN} finding FINDING}
     if {![dict exists $words $verdict]} {
         error "unknown verdict '$verdict' for check $name"
     }

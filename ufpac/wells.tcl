@@ -6,6 +6,7 @@
 source [file join $qa::root cells template.tcl]
 
 namespace eval qa::wells {
+    variable reads {}
     # nanometres
     variable height 2720
     variable edge {-190 2910}
@@ -27,12 +28,9 @@ namespace eval qa::wells {
     variable kit_shapes {}
 }
 
-proc qa::wells::run {cell schematics} {
+proc qa::wells::run {cell files} {
     variable rows
     variable layers
-    if {[llength $schematics]} {
-        qa::report::note "wells reads no schematic, so [join $schematics {, }] was not read"
-    }
     set name [dict get $cell name]
     if {[catch {boundary $cell} box]} {
         return [stop boundary $box]

@@ -1,4 +1,4 @@
-# The QA kit's lvs and abut, which run signoff and read its report.json: real runs on tgmux2_1
+# The QA kit's lvs, abut and lef, which run signoff and read its report.json: real runs on tgmux2_1
 # and on a copy with the nwell_gap fault, and runs against a stand-in signoff that writes a
 # failing, missing, empty or garbled report.
 
@@ -8,7 +8,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
-set out [file join $root build tests lvs_abut]
+set out [file join $root build tests signoff_runs]
 set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
 file delete -force $out
@@ -193,5 +193,94 @@ test lvs-edited-kit-copy {an edited kit copy is judged on its paint, and its exc
         [llength [lines $folder lvs sky130_fd_sc_hd__nand2_1 {FAIL*lvs sky130_fd_sc_hd__nand2_1 *}]] \
         [lindex [report $folder lvs sky130_fd_sc_hd__nand2_1] end]
 } -result {1 1 1 {FAIL lvs sky130_fd_sc_hd__nand2_1}}
+
+# lef
+# A copy of tgmux2_1's LEF with the first rectangle of A0 moved 0.46 um right, and one with
+# every mcon cut taken out, are written at each run beside the built tree's LEF.
+set lef_folder [file join $out lefs]
+file mkdir $lef_folder
+set handle [open [file join $root lef tgmux2_1.lef]]
+set lef_text [read $handle]
+close $handle
+set moved_lines {}
+set in_a0 0
+set moved 0
+foreach line [split $lef_text \n] {
+    if {[regexp {^\s*PIN A0$} $line]} {
+        set in_a0 1
+    }
+    if {$in_a0 && !$moved && [regexp {^(\s*RECT) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;$} $line -> head x1 y1 x2 y2]} {
+        set line [format "%s %.3f %s %.3f %s ;" $head [expr {$x1 + 0.46}] $y1 [expr {$x2 + 0.46}] $y2]
+        set moved 1
+    }
+    lappend moved_lines $line
+}
+set moved_lef [file join $lef_folder tgmux2_1_moved.lef]
+set handle [open $moved_lef w]
+puts -nonewline $handle [join $moved_lines \n]
+close $handle
+
+set uncut_lines {}
+set in_cuts 0
+foreach line [split $lef_text \n] {
+    if {[regexp {^\s*LAYER (\S+) ;$} $line -> layer]} {
+        set in_cuts [expr {$layer eq "mcon"}]
+    } elseif {![regexp {^\s*RECT } $line]} {
+        set in_cuts 0
+    }
+    if {!$in_cuts} {
+        lappend uncut_lines $line
+    }
+}
+set uncut_lef [file join $lef_folder tgmux2_1_uncut.lef]
+set handle [open $uncut_lef w]
+puts -nonewline $handle [join $uncut_lines \n]
+close $handle
+
+set run [ufpac $folder [list lef $clean]]
+test lef-clean {tgmux2_1 passes signoff's lef items and the pin comparison, with its cuts counted} -body {
+    list [lindex $run 0] [lsort -unique [lmap line [lines $folder lef tgmux2_1 {[A-Z]*}] {lindex $line 0}]] \
+        [lines $folder lef tgmux2_1 {FINDING*}] [lindex [report $folder lef tgmux2_1] end]
+} -match glob -result {0 {FINDING PASS} {{FINDING  cuts                 25 mcon cuts in the layout, 25 in the LEF}} {PASS lef tgmux2_1}}
+
+set run [ufpac $folder [list lef $clean $moved_lef]]
+test lef-pin-moved {a LEF pin rectangle 0.46 um off its paint fails, with its layer and place} -body {
+    list [lindex $run 0] [lines $folder lef tgmux2_1 {note: LEF:*}] [lines $folder lef tgmux2_1 {FAIL*pin A0*}]
+} -match glob -result [list 1 [list "note: LEF: $moved_lef"] {{FAIL     pin A0 *li1 (0.935, 2.385) to (1.285, 2.465) is in the layout's net but not in the LEF pin*li1 (1.395, 2.135) to (1.745, 2.465) is in the LEF pin but not in the layout's net*}}]
+
+set run [ufpac $folder [list lef $clean $uncut_lef]]
+test lef-cuts-missing {layout cuts the LEF lacks are a finding, and the cell still passes} -body {
+    list [lindex $run 0] [lines $folder lef tgmux2_1 {FINDING*}] [lindex [report $folder lef tgmux2_1] end]
+} -match glob -result {0 {{FINDING  cuts                 25 mcon cuts in the layout, 0 in the LEF; 25 of the layout's are not in the LEF, at (0.230, 2.720), * and 19 more}} {PASS lef tgmux2_1}}
+
+set garbled_lef [file join $lef_folder tgmux2_1_garbled.lef]
+set handle [open $garbled_lef w]
+puts -nonewline $handle [string range $lef_text 0 [string first "  PIN S" $lef_text]]
+close $handle
+set run [ufpac $folder [list lef $clean $garbled_lef]]
+test lef-garbled {a LEF whose MACRO does not end could not be read} -body {
+    list [lindex $run 0] [lindex [report $folder lef tgmux2_1] end]
+} -result {2 {ERROR lef tgmux2_1}}
+
+set lone [file join $out lone tgmux2_1.mag]
+file mkdir [file dirname $lone]
+file copy $clean $lone
+set run [ufpac $folder [list lef $lone]]
+test lef-none {a cell with no LEF given, none beside it and no kit LEF could not run} -body {
+    list [lindex $run 0] [lines $folder lef tgmux2_1 {ERROR*}]
+} -result [list 2 [list "ERROR    lef                  no LEF for tgmux2_1: none was given, there is no [file join $out lef tgmux2_1.lef], and it is not a kit cell" {ERROR lef tgmux2_1}]]
+
+# The kit's inv_1 is judged against the flow's merged LEF, whose VNB pin is a 0.17 um square
+# of pwell, while the pwell that the VNB label sits on is larger.
+set run [ufpac $folder [list lef sky130_fd_sc_hd__inv_1]]
+test lef-kit {a kit cell is judged against the flow's merged LEF} -body {
+    list [lindex $run 0] [lines $folder lef sky130_fd_sc_hd__inv_1 {note: LEF:*}] \
+        [llength [lines $folder lef sky130_fd_sc_hd__inv_1 {FAIL*pin VNB*pwell*in the layout's net but not in the LEF pin*}]]
+} -result [list 1 [list "note: LEF: [file join $::env(FLOW_HOME) platforms sky130hd lef sky130_fd_sc_hd_merged.lef]"] 1]
+
+set run [fake lef tgmux2_1 report_garbled.json [list $clean]]
+test lef-report-garbled {a garbled report.json could not be read} -body {
+    list [lindex $run 0] [llength [lines $folder lef tgmux2_1 "ERROR*is garbled*"]]
+} -result {2 1}
 
 cleanupTests
