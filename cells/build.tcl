@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells template.tcl]
 source [file join $root cells library.tcl]
+source [file join $root cells lef_cuts.tcl]
 
 proc ufpac::build_cell {root magdir lefdir name} {
     set script [file join $root cells $name.tcl]
@@ -19,7 +20,38 @@ proc ufpac::build_cell {root magdir lefdir name} {
         }
     }
     cell_end [dict get $info ports] [dict get $info directions] [file join $magdir $name]
-    lef write [file join $lefdir $name.lef]
+    write_lef $name $lefdir
+}
+
+# Magic's LEF of the cell just built, with the mcon cuts of its layout under OBS. The cuts
+# are read from a flattened copy saved in a scratch folder, so that a cut a subcell holds,
+# or one split between a subcell and the top cell, is listed whole.
+proc ufpac::write_lef {name lefdir} {
+    set lef [file join $lefdir $name.lef]
+    ::magic::lef write $lef
+
+    # flattened copy
+    set flat ${name}_flat
+    if {[::magic::cellname list exists $flat] ne "0"} {
+        error "cell $flat exists already, so the flattened copy of $name cannot be made"
+    }
+    set scratch [file join $lefdir $name.cuts]
+    file delete -force $scratch
+    file mkdir $scratch
+    ::magic::flatten -nolabels $flat
+    ::magic::load $flat -silent
+    set here [pwd]
+    cd $scratch
+    ::magic::save $flat
+    cd $here
+    ::magic::load $name -silent
+    ::magic::cellname delete $flat
+
+    # cuts
+    lassign [::magic::tech lambda] internal lambda
+    set lambda_nm [expr {round([::magic::cif scale out] * 1000.0 * $lambda / $internal)}]
+    add_lef_cuts [file join $scratch $flat.mag] $lef $name $lambda_nm
+    file delete -force $scratch
 }
 
 # Magic passes its own options and the script's name ahead of the script's arguments.

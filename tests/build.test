@@ -1,5 +1,6 @@
-# The build in a copy of the tree: a good build fills lib/, and a broken cell script stops it
-# with Magic's error and leaves the last complete library in place.
+# The build in a copy of the tree: a good build fills lib/ and lists every mcon cut in its
+# LEF, and a broken cell script stops it with Magic's error and leaves the last complete
+# library in place.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -40,6 +41,108 @@ test build-good {a good build puts every drawn cell in lib/} -body {
     lassign [make_in_copy lib] status output
     list $status [lsort [dict keys [library_state]]]
 } -result [list 0 [lsort [lmap name $drawn {string cat $name .mag}]]]
+
+# cut reading, in nm
+# A .mag unit is sky130A's lambda of 10 nm, scaled by the file's magscale.
+proc mag_viali {path} {
+    set scale {1 1}
+    set section ""
+    set rects {}
+    foreach line [split [read_bytes $path] \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            continue
+        }
+        if {[lindex $line 0] eq "magscale"} {
+            set scale [lrange $line 1 2]
+        }
+        if {$section eq "viali" && [lindex $line 0] eq "rect"} {
+            lappend rects [lrange $line 1 4]
+        }
+    }
+    lassign $scale numerator denominator
+    return [lmap rect $rects {lmap value $rect {expr {$value * 10 * $numerator / $denominator}}}]
+}
+
+# Every RECT on LAYER mcon, as {place rect}, where place is OBS or the pin's name.
+proc lef_mcon {path} {
+    set place ""
+    set layer ""
+    set found {}
+    foreach line [split [read_bytes $path] \n] {
+        set words [regexp -all -inline {[^\s;]+} $line]
+        switch -- [lindex $words 0] {
+            PIN { set place [lindex $words 1]; set layer "" }
+            OBS { set place OBS; set layer "" }
+            LAYER { set layer [lindex $words 1] }
+            RECT {
+                if {$layer eq "mcon"} {
+                    lappend found [list $place [lmap value [lrange $words 1 4] {expr {round($value * 1000)}}]]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+proc inside {x1 y1 x2 y2 bx1 by1 bx2 by2} {
+    expr {$x1 >= $bx1 && $y1 >= $by1 && $x2 <= $bx2 && $y2 <= $by2}
+}
+
+# Each viali piece must lie in exactly one listed cut, and the pieces in a cut must fill it.
+# Magic's tiles do not overlap, so equal areas mean the cut is covered.
+foreach name $drawn {
+    test build-lef-cuts-$name "every mcon of $name's .mag is a cut under OBS in its LEF, and no other cut is listed" -body {
+        set pieces [mag_viali [file join $copy lib $name.mag]]
+        set listed [lef_mcon [file join $copy build lef $name.lef]]
+        set problems {}
+        set cuts {}
+        foreach item $listed {
+            lassign $item place cut
+            lassign $cut x1 y1 x2 y2
+            if {$place ne "OBS"} {
+                lappend problems "cut $cut nm under $place"
+            }
+            if {$x2 - $x1 != 170 || $y2 - $y1 != 170} {
+                lappend problems "cut $cut nm is not a 170 nm square"
+            }
+            lappend cuts $cut
+        }
+        foreach piece $pieces {
+            set holders 0
+            foreach cut $cuts {
+                incr holders [inside {*}$piece {*}$cut]
+            }
+            if {$holders != 1} {
+                lappend problems "viali $piece nm lies in $holders cuts"
+            }
+        }
+        foreach cut $cuts {
+            set area 0
+            foreach piece $pieces {
+                if {[inside {*}$piece {*}$cut]} {
+                    lassign $piece x1 y1 x2 y2
+                    incr area [expr {($x2 - $x1) * ($y2 - $y1)}]
+                }
+            }
+            if {$area != 170 * 170} {
+                lappend problems "cut $cut nm holds $area nm2 of viali"
+            }
+        }
+        list [expr {[llength $pieces] > 0 && [llength $cuts] > 0}] $problems
+    } -result {1 {}}
+}
+
+test build-lef-header {every LEF the build writes, and every committed one, names its generator first} -body {
+    set wrong {}
+    set paths [concat [glob -directory [file join $copy build lef] *.lef] [glob -directory [file join $root lef] *.lef]]
+    foreach path $paths {
+        set first [lindex [split [read_bytes $path] \n] 0]
+        if {![string match "# Written by cells/build.tcl: Magic's lef write*" $first]} {
+            lappend wrong $path
+        }
+    }
+    list [llength $paths] $wrong
+} -result [list [expr {2 * [llength $drawn]}] {}]
 
 set before [library_state]
 
