@@ -1,7 +1,8 @@
-# Writes a patch that plants one layout fault in a cell's layout script, for `patch -p1` from
-# the repository's root. The patch adds a block at the top of cells/CELL.tcl that wraps the
-# template procs the fault needs. The wrappers act only while that cell is drawn, because
-# cells/build.tcl builds every cell in one Magic session and later cells must stay clean.
+# Writes a patch that plants one fault in a cell, for `patch -p1` from the repository's root.
+# A layout fault adds a block at the top of cells/CELL.tcl that wraps the template procs the
+# fault needs. The wrappers act only while that cell is drawn, because cells/build.tcl builds
+# every cell in one Magic session and later cells must stay clean. The LEF fault edits the
+# committed lef/CELL.lef instead.
 # Usage: tclsh faults/generate.tcl CELL FAULT
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -13,7 +14,9 @@ proc fail {message} {
 }
 
 # The text of each fault is filled in with the cell's name for CELL, its first signal pin
-# for PIN, and the two ports whose labels select_swapped exchanges for FIRST and SECOND.
+# for PIN, and the two ports whose labels select_swapped exchanges for FIRST and SECOND. A
+# fault with a block patches the layout script, and one with a lef entry the LEF, whose
+# summary also gets the moved rectangle's LAYER, OLD_X and NEW_X.
 set faults {
     label_on_subcell {
         summary {
@@ -145,6 +148,59 @@ proc ::ufpac::pin {name i j} {
 }
         }
     }
+    lef_pin_moved {
+        summary {
+The first rectangle of the PIN pin in lef/CELL.lef, on LAYER from
+x = OLD_X um, is moved 0.46 um to the right, to
+x = NEW_X um. Its y range and the layout are unchanged, so this
+LEF pin no longer matches the paint of the PIN port.
+        }
+        lef {
+# Deliberate test bug (lef_pin_moved): the first rectangle of pin PIN is moved 0.46 um right.
+        }
+    }
+}
+
+# The LEF lines with the first RECT of pin in MACRO cell moved by shift_nm in x. Returns the
+# lines, the rectangle's layer and its old and new x ranges in um.
+proc move_pin_rect {lines cell pin shift_nm} {
+    set begin [lsearch -exact $lines "MACRO $cell"]
+    set end [lsearch -exact $lines "END $cell"]
+    if {$begin < 0 || $end < $begin} {
+        error "lef/$cell.lef has no MACRO $cell ... END $cell"
+    }
+    set inside 0
+    set layer ""
+    for {set at $begin} {$at < $end} {incr at} {
+        set words [string trim [lindex $lines $at]]
+        if {$words eq "PIN $pin"} {
+            set inside 1
+        } elseif {!$inside} {
+            continue
+        } elseif {$words eq "END $pin"} {
+            error "pin $pin in lef/$cell.lef has no RECT"
+        } elseif {[lindex $words 0] eq "LAYER"} {
+            set layer [lindex $words 1]
+        } elseif {[lindex $words 0] eq "RECT"} {
+            lassign $words - x1 y1 x2 y2 end_mark
+            if {[llength $words] != 6 || $end_mark ne ";"} {
+                error "unparsed rectangle of pin $pin in lef/$cell.lef: $words"
+            }
+            foreach value [list $x1 $y1 $x2 $y2] {
+                if {![string is double -strict $value] || abs($value * 1000 - round($value * 1000)) > 1e-6} {
+                    error "unparsed rectangle of pin $pin in lef/$cell.lef: $words"
+                }
+            }
+            if {$layer eq ""} {
+                error "the first rectangle of pin $pin in lef/$cell.lef has no LAYER"
+            }
+            set indent [string range [lindex $lines $at] 0 [string first RECT [lindex $lines $at]]-1]
+            set moved [lmap x [list $x1 $x2] {format %.3f [expr {(round($x * 1000) + $shift_nm) / 1000.0}]}]
+            set lines [lreplace $lines $at $at "${indent}RECT [lindex $moved 0] $y1 [lindex $moved 1] $y2 ;"]
+            return [list $lines $layer "$x1 to $x2" [join $moved " to "]]
+        }
+    }
+    error "lef/$cell.lef has no PIN $pin"
 }
 
 if {[llength $argv] != 2} {
@@ -159,10 +215,18 @@ if {![dict exists $faults $fault]} {
 if {[catch {ufpac::cell_info $cell} info]} {
     fail $info
 }
-set script [file join $root cells $cell.tcl]
-if {![file readable $script]} {
-    fail "cell $cell has no layout script cells/$cell.tcl"
+if {[dict exists $faults $fault lef]} {
+    set relative lef/$cell.lef
+    if {![file readable [file join $root $relative]]} {
+        fail "cell $cell has no committed LEF $relative"
+    }
+} else {
+    set relative cells/$cell.tcl
+    if {![file readable [file join $root $relative]]} {
+        fail "cell $cell has no layout script $relative"
+    }
 }
+set original [file join $root $relative]
 
 # first signal pin
 set pin ""
@@ -194,45 +258,59 @@ if {$fault eq "select_swapped" && ([llength $pair] < 2 || "" in $pair)} {
 
 set names [list CELL $cell PIN $pin FIRST [lindex $pair 0] SECOND [lindex $pair 1]]
 set summary [string map $names [string trim [dict get $faults $fault summary]]]
-set block [string map $names [string trim [dict get $faults $fault block]]]
 
-# The block goes after the script's opening comment, ahead of any drawing.
-set handle [open $script]
+set handle [open $original]
 set lines [split [read $handle] \n]
 close $handle
-set at 0
-while {$at < [llength $lines] && [string match #* [lindex $lines $at]]} {
-    incr at
+if {[dict exists $faults $fault block]} {
+    # The block goes after the script's opening comment, ahead of any drawing.
+    set block [string map $names [string trim [dict get $faults $fault block]]]
+    set at 0
+    while {$at < [llength $lines] && [string match #* [lindex $lines $at]]} {
+        incr at
+    }
+    if {$at < [llength $lines] && [string trim [lindex $lines $at]] eq ""} {
+        incr at
+    }
+    set faulted [linsert $lines $at {*}[split $block \n] ""]
+} else {
+    # The note goes after the generator's line, which must stay the LEF's first.
+    if {[catch {move_pin_rect $lines $cell $pin 460} moved]} {
+        fail $moved
+    }
+    lassign $moved faulted layer old_x new_x
+    set summary [string map [list LAYER $layer OLD_X $old_x NEW_X $new_x] $summary]
+    set note [string map $names [string trim [dict get $faults $fault lef]]]
+    set at 0
+    while {$at < [llength $faulted] && [string match #* [lindex $faulted $at]]} {
+        incr at
+    }
+    set faulted [linsert $faulted $at $note]
 }
-if {$at < [llength $lines] && [string trim [lindex $lines $at]] eq ""} {
-    incr at
-}
-set faulted [linsert $lines $at {*}[split $block \n] ""]
 
 # The diff is taken between two copies in a scratch folder, so the paths it prints are the
 # a/ and b/ names that patch -p1 expects.
 set scratch [file join $root build faults generate-[pid]]
 file delete -force $scratch
 foreach side {a b} {
-    file mkdir [file join $scratch $side cells]
+    file mkdir [file join $scratch $side [file dirname $relative]]
 }
-file copy $script [file join $scratch a cells $cell.tcl]
-set handle [open [file join $scratch b cells $cell.tcl] w]
+file copy $original [file join $scratch a $relative]
+set handle [open [file join $scratch b $relative] w]
 puts -nonewline $handle [join $faulted \n]
 close $handle
 
 # diff exits with 1 when the files differ, so its status is read from the pipe's close.
 set here [pwd]
 cd $scratch
-set pipe [open |[list diff -u --label a/cells/$cell.tcl --label b/cells/$cell.tcl \
-    a/cells/$cell.tcl b/cells/$cell.tcl 2>@1]]
+set pipe [open |[list diff -u --label a/$relative --label b/$relative a/$relative b/$relative 2>@1]]
 set diff [read $pipe]
 set status [catch {close $pipe} message options]
 cd $here
 file delete -force $scratch
 if {!$status || [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"
         || [lindex [dict get $options -errorcode] 2] != 1} {
-    fail "diff of cells/$cell.tcl gave no patch: $diff$message"
+    fail "diff of $relative gave no patch: $diff$message"
 }
 
 puts "Deliberate test bug, written by `tclsh faults/generate.tcl $cell $fault`:"

@@ -1,5 +1,6 @@
-# The fault generator: its patches are the committed ones, each one builds in a copy of the
-# tree with its fault in the .mag, and a request it cannot serve fails with a message.
+# The fault generator: its patches are the committed ones, each layout fault builds in a copy
+# of the tree with its fault in the .mag, the LEF fault moves one pin rectangle of a copy of
+# the committed LEF, and a request it cannot serve fails with a message.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -8,7 +9,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set generator [file join $root faults generate.tcl]
 set copies [file join $root build tests generate]
-set faults {label_on_subcell rail_erased pin_off_track select_swapped nwell_gap}
+set faults {label_on_subcell rail_erased pin_off_track select_swapped nwell_gap lef_pin_moved}
 
 cd $root
 file delete -force $copies
@@ -239,6 +240,43 @@ test generate-nwell-gap {the nwell starts at x = 0.29 um (58 units), and the VPB
     list [tcl::mathfunc::min {*}$starts] [expr {$label eq [lreplace [mag_label $good VPB] 1 1 58]}] $held
 } -result {58 1 1}
 
+# the LEF fault
+set lef_copy [file join $copies lef_pin_moved]
+
+# The rectangle as {x1 y1 x2 y2} in nm, from a line "RECT x1 y1 x2 y2 ;".
+proc rect_nm {line} {
+    lmap value [lrange [string trim $line] 1 4] {expr {round($value * 1000)}}
+}
+
+test generate-lef-applies {the lef_pin_moved patch applies to a copy of lef/} -body {
+    file mkdir $lef_copy
+    file copy [file join $root lef] $lef_copy
+    set status [catch {exec patch -d $lef_copy -p1 -i [file join $here faults tgmux2_1_lef_pin_moved.patch]} output]
+    list $status [string trim $output]
+} -result {0 {patching file lef/tgmux2_1.lef}}
+
+test generate-lef-moved {the first rectangle of pin A0 sits 0.46 um (460 nm) right, and only the note is added} -body {
+    set good [split [read_text [file join $root lef tgmux2_1.lef]] \n]
+    set bad [split [read_text [file join $lef_copy lef tgmux2_1.lef]] \n]
+
+    # the note, second after the generator's line
+    set notes [lsearch -all -glob $bad "# Deliberate test bug (lef_pin_moved)*"]
+    set bad [lreplace $bad [lindex $notes 0] [lindex $notes 0]]
+
+    set changed {}
+    foreach before $good after $bad {
+        if {$before ne $after} {
+            lappend changed $before $after
+        }
+    }
+    set pin [lsearch -exact [lmap line $good {string trim $line}] "PIN A0"]
+    set first [lsearch -start $pin -glob [lmap line $good {string trim $line}] "RECT *"]
+    lassign $changed before after
+    list $notes [expr {[llength $bad] == [llength $good]}] [llength $changed] \
+        [expr {$before eq [lindex $good $first]}] \
+        [lmap old [rect_nm $before] new [rect_nm $after] {expr {$new - $old}}]
+} -result {1 1 2 1 {460 0 460 0}}
+
 # Cells with no select have their first two inputs exchanged.
 test generate-select-no-select {ptxor2_1 has its A and B labels exchanged} -body {
     lassign [generate ptxor2_1 select_swapped] code output errors
@@ -261,6 +299,28 @@ test generate-no-script {a cell without a layout script fails with a message} -b
     lassign [generate lat_tg_1 rail_erased] code output errors
     list $code $output [string match "*cell lat_tg_1 has no layout script cells/lat_tg_1.tcl*" $errors]
 } -result {1 {} 1}
+
+test generate-no-lef {a cell without a committed LEF fails with a message} -body {
+    lassign [generate lat_tg_1 lef_pin_moved] code output errors
+    list $code $output [string match "*cell lat_tg_1 has no committed LEF lef/lat_tg_1.lef*" $errors]
+} -result {1 {} 1}
+
+# The A0 pin's first rectangle loses a number, in a copy of the LEF next to a copy of the
+# generator.
+test generate-lef-garbled {a pin rectangle the generator cannot read fails with a message} -setup {
+    set tree [file join $copies garbled]
+    file mkdir [file join $tree faults] [file join $tree cells] [file join $tree lef]
+    file copy $generator [file join $tree faults]
+    file copy [file join $root cells library.tcl] [file join $tree cells]
+    set text [read_text [file join $root lef tgmux2_1.lef]]
+    set handle [open [file join $tree lef tgmux2_1.lef] w]
+    puts -nonewline $handle [string map {"RECT 0.935 2.135 1.285 2.465 ;" "RECT 0.935 2.135 1.285 ;"} $text]
+    close $handle
+} -body {
+    set status [catch {exec tclsh [file join $tree faults generate.tcl] tgmux2_1 lef_pin_moved} message options]
+    list [lindex [dict get $options -errorcode] 0] [lindex [dict get $options -errorcode] 2] \
+        [string match "*unparsed rectangle of pin A0 in lef/tgmux2_1.lef: RECT 0.935 2.135 1.285 ;*" $message]
+} -result {CHILDSTATUS 1 1}
 
 # A supply-only cell, such as a filler, is a valid table entry with no signal pin. It is
 # added to a copy of the table, next to a copy of the generator.
