@@ -10,7 +10,7 @@ define timed
 	@TIMEFORMAT=$$'stage $(1): wall %R s, cpu %U s user + %S s system'; time ( $(2) )
 endef
 
-.PHONY: all lib lef unit ports grid wells lvs abut test signoff clean
+.PHONY: all lib lef unit ports grid wells lvs abut lef-check access test signoff clean
 
 all: lef
 	$(MAKE) signoff
@@ -37,6 +37,17 @@ ports grid wells lvs abut:
 	$(call timed,ufpac $@,set -o pipefail; $(MAGIC) ufpac.tcl $@ $(CELLS:%=lib/%) $(if $(filter ports lvs,$@),$(CELLS:%=spice/%.spice)) </dev/null 2>&1 \
 		| grep -E '^(PASS|FAIL|ERROR|ufpac) ')
 
+# the QA kit's lef command, named apart from the lef target that writes the LEFs
+lef-check:
+	$(call timed,ufpac lef,set -o pipefail; $(MAGIC) ufpac.tcl lef $(CELLS:%=lib/%) </dev/null 2>&1 \
+		| grep -E '^(PASS|FAIL|ERROR|ufpac) ')
+
+# pin access and detailed routing of the drawn cells among kit cells and taps
+access:
+	@mkdir -p build/ufpac/access
+	$(call timed,access,set -o pipefail; UFPAC_CELLS="$(CELLS)" openroad -exit -no_init -threads 1 \
+		-log build/ufpac/access/openroad.log access/access.tcl </dev/null 2>&1 | grep -E '^(PASS|FAIL|ERROR) access')
+
 signoff:
 	$(call timed,signoff,signoff run signoff/ufpac.toml)
 
@@ -48,6 +59,8 @@ test:
 	$(MAKE) wells
 	$(MAKE) lvs
 	$(MAKE) abut
+	$(MAKE) lef-check
+	$(MAKE) access
 	$(MAKE) signoff
 
 clean:

@@ -18,11 +18,11 @@ Transmission gates and pass devices give the muxes and XORs fewer devices than t
 Both commands run from the repository's root on a machine with the tools below.
 
     make          # build every drawn cell from its script, write its LEF, run signoff
-    make test     # the tests that CI runs: unit tests, a fresh build, the QA kit on it, then signoff
+    make test     # the tests that CI runs: unit tests, a fresh build, the QA kit and make access on it, then signoff
 
-`make` builds the layouts into `lib/` (not committed), writes each LEF into `lef/` and then runs `signoff run signoff/ufpac.toml`. The LEF files are committed, so `git diff lef/` after `make` shows a stale copy. A cell script that fails stops the build with Magic's error, and `lib/` keeps the last complete set of layouts.
+`make` builds the layouts into `lib/` (not committed), writes each LEF into `lef/` (Magic's `lef write` with the layout's mcon cuts added under OBS, as the flow's merged kit LEF lists them, and a first line naming `cells/build.tcl`) and then runs `signoff run signoff/ufpac.toml`. The LEF files are committed, so `git diff lef/` after `make` shows a stale copy. A cell script that fails stops the build with Magic's error, and `lib/` keeps the last complete set of layouts.
 
-`make test` runs the tcltest suites in `tests/` (plain tclsh, and Magic for the layout suite), builds the cells afresh with their LEF in `build/lef/`, runs the QA kit's ports and grid on them, and runs `signoff run signoff/ufpac.toml` whole, which compares the committed LEF with the fresh one. It fails when any of these fails.
+`make test` runs the tcltest suites in `tests/` (plain tclsh, and Magic for the layout suite), builds the cells afresh with their LEF in `build/lef/`, runs every command of the QA kit on them and `make access`, and runs `signoff run signoff/ufpac.toml` whole, which compares the committed LEF with the fresh one. It fails when any of these fails.
 
 ## QA kit
 
@@ -39,17 +39,20 @@ A cell is a `.mag` path, with or without the extension, or a kit cell's name, wh
 | grid | a height other than 2.72 um, a width that is not a whole number of 0.46 um sites, VGND and VPWR met1 rails that are not 0.48 um wide centred on y = 0 and 2.72 um across the full width, a signal pin whose li1 holds no 0.17 um square centred on an li1 track pair (read from `$FLOW_HOME/platforms/sky130hd/make_tracks.tcl` at each run), and areaid.standardc that does not cover the boundary in the GDS Magic writes |
 | wells | placed in hd rows beside itself, its mirror, the tap and three kit cells, with flipped rows above and below: a break in nwell across any junction, a stretch of the cell's own edge left bare by nsdm and psdm where the row template's edge has an implant (y = -0.19 to 1.015 um and 1.355 to 2.91 um), and an nwell region with no n tap or a substrate with no p tap, judged on the GDS Magic writes; a cell that is not one row high cannot be placed and is an error |
 | lvs | what signoff's lvs check fails, each cell against the schematic whose `.subckt` has its name, in one signoff run for all the cells given |
+| lef | what signoff's lef check fails, in one signoff run for all the cells given, and any LEF pin whose shapes on a layer differ from the paint Magic selects as that port's net from its label (the routing layers, or the well for a label on a well); layout mcon cuts that the LEF lacks are listed as a finding, which does not fail the cell |
 | abut | what signoff's drc and abutment checks fail, in one signoff run for each cell, and Magic's full rules or the kit's KLayout deck on our own tap-framed 3 by 3 mirrored array when signoff's placed array leaves out one of its eight neighbour positions |
 
-Each cell gets a report, `build/ufpac/COMMAND/CELL.rpt` under the current folder, with one line for every check (its verdict and what it measured, or why it did not run) and a last line `PASS COMMAND CELL`, `FAIL COMMAND CELL` or `ERROR COMMAND CELL`. ports also writes the port order as created to `build/ufpac/ports/CELL.order`. lvs and abut write their signoff configurations into `build/ufpac/COMMAND/run/`, named `qa-lvs` and `qa-abut-CELL` so that no row of `signoff/pending` applies to them, and take each item's verdict from `build/signoff/NAME/report.json`, quoting its text. A cell's LEF for them is `lef/CELL.lef` beside the cell's folder. The console gets the same verdict line for each cell, with the first failing check, and a count at the end, among Magic's own messages. Magic exits with 0 when every check of every cell passed, 1 when one failed and 2 when one could not run: an unknown command, no cell, a pattern that matched nothing, a missing or unreadable file, a garbled `.mag`, a kit name the kit lacks, unreadable tracks, or PDK_ROOT or FLOW_HOME unset.
+Each cell gets a report, `build/ufpac/COMMAND/CELL.rpt` under the current folder, with one line for every check (its verdict and what it measured, or why it did not run) and a last line `PASS COMMAND CELL`, `FAIL COMMAND CELL` or `ERROR COMMAND CELL`. ports also writes the port order as created to `build/ufpac/ports/CELL.order`. lvs, lef and abut write their signoff configurations into `build/ufpac/COMMAND/run/`, named `qa-lvs`, `qa-lef` and `qa-abut-CELL` so that no row of `signoff/pending` applies to them, and take each item's verdict from `build/signoff/NAME/report.json`, quoting its text. lvs and abut hand signoff `lef/CELL.lef` beside the cell's folder. lef takes a LEF given as an argument when it holds the cell's MACRO, else `lef/CELL.lef`, else for a kit cell the flow's merged `sky130_fd_sc_hd_merged.lef`, and it takes the schematic as lvs does, else `spice/CELL.spice` beside the cell's folder. The console gets the same verdict line for each cell, with the first failing check, and a count at the end, among Magic's own messages. Magic exits with 0 when every check of every cell passed, 1 when one failed and 2 when one could not run: an unknown command, no cell, a pattern that matched nothing, a missing or unreadable file, a garbled `.mag`, a kit name the kit lacks, unreadable tracks, or PDK_ROOT or FLOW_HOME unset.
 
 Give the rc file's path through `$PDK_ROOT` as above. When PDK_ROOT is unset and the path is written out in full, `sky130A.magicrc` cannot find its tech file and Magic quits with exit status 0 before `ufpac.tcl` runs, so no check is made and nothing says so.
 
 A `.mag` outside `$PDK_ROOT` that carries GDS_FILE, GDS_START or GDS_END would be written by Magic as those bytes of the kit's GDS rather than as its paint. Such a cell is judged from a scratch copy without them, and its report says so.
 
-`make ports`, `make grid`, `make wells`, `make lvs` and `make abut` run each command over the drawn cells, and `make test` runs all five.
+`make ports`, `make grid`, `make wells`, `make lvs`, `make abut` and `make lef-check` run each command over the drawn cells (`make lef` writes the LEFs), and `make test` runs all six.
 
-`faults/generate.tcl CELL FAULT` prints a patch that plants one fault in a copy of a cell's layout script (label_on_subcell, rail_erased, pin_off_track, select_swapped, nwell_gap). The patches for tgmux2_1 are committed in `tests/faults/`, and signoff's faults check plants each one and expects the QA kit command named in `signoff/ufpac.toml` to catch it.
+`make access` lays a small block of four packed hd rows in which every drawn cell and its kit counterpart appear in all four orientations, among kit inverters, NAND gates and taps, with every signal pin on a net. OpenROAD reads the platform's tech LEF, the flow's merged kit LEF and our `lef/CELL.lef` (no Liberty), takes the tracks from the platform's `make_tracks.tcl`, and runs pin access, global routing and detailed routing on one thread with a fixed count of router iterations. `build/ufpac/access/report.rpt` gives the access points of every signal pin in the N, FN, FS and S orientations, each pin with none, and the router's violation count, and ends with `PASS access`, `FAIL access` or `ERROR access` (exit status 0, 1 or 2). A pin with no access point stops OpenROAD's pin access, so the script takes that pin off its net, runs pin access again and routes the rest.
+
+`faults/generate.tcl CELL FAULT` prints a patch that plants one fault in a copy of a cell's layout script (label_on_subcell, rail_erased, pin_off_track, select_swapped, nwell_gap, and lef_pin_moved in the committed LEF). The patches for tgmux2_1 are committed in `tests/faults/`, and signoff's faults check plants each one and expects the QA kit command named in `signoff/ufpac.toml` to catch it.
 
 ## Sign-off
 
