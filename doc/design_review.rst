@@ -9,11 +9,10 @@ or run belongs to a part that is not built yet, the row names the part and the r
 
 Four cells are drawn (tgmux2_1, ptxor2_1, gdiand2_1 and ptxnor2_1). They pass signoff's drawn
 checks (drc, abutment, lvs, pex, lef, original) and its logic check in every CI run. Of the QA
-kit, the entry point ``ufpac.tcl`` with its reports, the ports, grid, wells, lvs and abut
-commands and five faults of the generator (label_on_subcell, rail_erased, pin_off_track,
-select_swapped, nwell_gap) are built. The lef command, ``make access``, the lef_pin_moved
-fault, the fault matrix, the characteriser and Liberty, the swing benches, the routed block
-and its study, the kit survey and the kit comparison are not built yet.
+kit, the entry point ``ufpac.tcl`` with its reports, the ports, grid, wells, lvs, abut and lef
+commands, ``make access`` and the generator's six faults are built. The
+fault matrix, the characteriser and Liberty, the swing benches, the routed block and its
+study, the kit survey and the kit comparison are not built yet.
 
 The second review's cases, and the choice of gdiand2_1's circuit after the third, were simulated
 with short ngspice decks in ``doc/review/``. Each deck runs from the repository's root as
@@ -167,10 +166,11 @@ the row template, the QA kit's commands, the widths and the budget.
        abut over a fixed list of 40, with ``make survey-all`` for the rest. Its report says
        which cells each command covered. The matrix shares one signoff run per copy among lef,
        lvs and abut, and runs it only where the cheap commands missed and on the tgmux2_1 row.
-     - lvs runs one configuration for all the cells given (``make lvs`` and the lvs tests).
+     - lvs and lef run one configuration for all the cells given (``make lvs``, ``make
+       lef-check`` and their tests).
        The survey and the matrix will print their stage times through ``make test``, and the
        survey report lists each cell not run with the reason.
-     - ``release:study:kit_survey``, ``release:study:fault_matrix``, ``release:ufpac:lef``
+     - ``release:study:kit_survey``, ``release:study:fault_matrix``
    * - R9. Kit-derived layouts are judged as the kit's original GDS. A kit ``.mag`` carries
        GDS_FILE, GDS_START and GDS_END, and Magic then writes the kit's original bytes. A nand2_1
        copy with A and B exchanged passed the lvs match item (its port_order item failed), and
@@ -379,11 +379,13 @@ faults.
        build still adds the mcon cuts to our LEF, because the router must see them, and a test
        checks them. A cut that causes a routing error is caught by the DRC of the routed
        block.
-     - Not built yet. Our LEF files are written by Magic's ``lef write`` and carry no mcon cuts
-       so far. The build step that adds them, its test that our LEF lists each mcon of the
-       layout, and the lef test on a Magic-written LEF without cuts (PASS with the finding) come
-       with the lef command. The routed block's DRC comes with the block.
-     - ``release:ufpac:lef``, ``ufpac:routed:*``
+     - ``cells/build.tcl`` adds the layout's mcon cuts under OBS of each LEF that Magic writes
+       (25 cuts for tgmux2_1, whose 32 tiles join into 25), and ``tests/build.test`` checks that
+       each LEF lists every cut of its layout and no other. ``tests/signoff_runs.test`` runs lef
+       on tgmux2_1 with a copy of its LEF that has no cuts, which passes with the finding of 25
+       missing cuts. ``make access`` routes the drawn cells with these LEFs and finds no
+       violation. The routed block's DRC comes with the block.
+     - ``ufpac:routed:*``
    * - T5. In a glob run, abut could not give each cell its own verdict. In a two-cell
        configuration with a faulty ptxor2_1, signoff names the abutment items by row height and
        rule (``rows_2.72um/nwell.2a``), not by cell, and lists only the first three places. A
