@@ -4,6 +4,7 @@ namespace eval ufpac {
     variable library {
         tgmux2_1 {
             function "X = S ? A1 : A0"
+            logic {X "(A0&!S) | (A1&S)"}
             ports {A0 A1 S VGND VNB VPB VPWR X}
             directions {A0 input A1 input S input X output}
             pass_nodes {M}
@@ -15,6 +16,7 @@ namespace eval ufpac {
         }
         ptxor2_1 {
             function "X = A ^ B"
+            logic {X "(A&!B) | (!A&B)"}
             ports {A B VGND VNB VPB VPWR X}
             directions {A input B input X output}
             pass_nodes {M}
@@ -26,6 +28,7 @@ namespace eval ufpac {
         }
         gdiand2_1 {
             function "X = A & B"
+            logic {X "(A&B)"}
             ports {A B VGND VNB VPB VPWR X}
             directions {A input B input X output}
             pass_nodes {M}
@@ -37,6 +40,7 @@ namespace eval ufpac {
         }
         ptxnor2_1 {
             function "Y = !(A ^ B)"
+            logic {Y "(!A&!B) | (A&B)"}
             ports {A B VGND VNB VPB VPWR Y}
             directions {A input B input Y output}
             pass_nodes {M}
@@ -59,6 +63,7 @@ namespace eval ufpac {
         }
         tgmux2_2 {
             function "X = S ? A1 : A0"
+            logic {X "(A0&!S) | (A1&S)"}
             ports {A0 A1 S VGND VNB VPB VPWR X}
             directions {A0 input A1 input S input X output}
             pass_nodes {M}
@@ -70,6 +75,7 @@ namespace eval ufpac {
         }
         tgmux4_1 {
             function "X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)"
+            logic {X "(A0&!S0&!S1) | (A1&S0&!S1) | (A2&!S0&S1) | (A3&S0&S1)"}
             ports {A0 A1 A2 A3 S0 S1 VGND VNB VPB VPWR X}
             directions {A0 input A1 input A2 input A3 input S0 input S1 input X output}
             pass_nodes {M0 M1 M}
@@ -81,6 +87,7 @@ namespace eval ufpac {
         }
         gdior2_1 {
             function "X = A | B"
+            logic {X "(A) | (B)"}
             ports {A B VGND VNB VPB VPWR X}
             directions {A input B input X output}
             pass_nodes {M}
@@ -92,6 +99,7 @@ namespace eval ufpac {
         }
         gdimux2_1 {
             function "X = S ? A1 : A0"
+            logic {X "(A0&!S) | (A1&S)"}
             ports {A0 A1 S VGND VNB VPB VPWR X}
             directions {A0 input A1 input S input X output}
             pass_nodes {M}
@@ -103,6 +111,7 @@ namespace eval ufpac {
         }
         cplxor2_1 {
             function "X = A ^ B"
+            logic {X "(A&!B) | (!A&B)"}
             ports {A B VGND VNB VPB VPWR X}
             directions {A input B input X output}
             pass_nodes {M MB}
