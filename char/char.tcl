@@ -1,0 +1,173 @@
+# Characterises one ufpac cell at one corner: tclsh char/char.tcl CELL CORNER, from the repository root.
+# It writes build/char/CORNER/CELL/deck.sp, runs it as one ngspice session on one thread, and
+# turns the session's result lines into the dict file build/char/CORNER/CELL.tcl.
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] cells library.tcl]
+foreach part {facts arcs deck results} {
+    source [file join $here $part.tcl]
+}
+
+namespace eval ufpac::char {
+    # GDI cells and the input on their GDI's gates; their arcs are also run from both histories
+    # of the pass node
+    variable gdi_gates {gdiand2_1 A}
+}
+
+# Everything the deck and the reader need to know about one cell at one corner.
+proc ufpac::char::plan {root cell corner_name} {
+    variable gdi_gates
+    variable supply_levels
+
+    set info [ufpac::cell_info $cell]
+    set corner [corner [file join $root signoff ufpac.limits.toml] $corner_name]
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+
+    set netlist [file join $root build extracted $cell.spice]
+    set ports [netlist_ports $netlist $cell]
+    if {[lsort $ports] ne [lsort [dict get $info ports]]} {
+        error "the .subckt line of $cell in $netlist has ports {$ports}, cells/library.tcl has {[dict get $info ports]}"
+    }
+    set directions [dict get $info directions]
+    set inputs {}
+    set outputs {}
+    set supplies {}
+    foreach port $ports {
+        if {[dict exists $directions $port]} {
+            switch -- [dict get $directions $port] {
+                input {lappend inputs $port}
+                output {lappend outputs $port}
+                default {error "$cell port $port is neither input nor output"}
+            }
+        } elseif {[dict exists $supply_levels $port]} {
+            dict set supplies $port [dict get $supply_levels $port]
+        } else {
+            error "$cell port $port is no signal and no supply"
+        }
+    }
+    if {[llength $outputs] != 1} {
+        error "$cell has outputs {$outputs}; the characteriser handles one"
+    }
+    set output [lindex $outputs 0]
+    set arcs [derive_arcs $inputs $output [dict get $info logic $output]]
+
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set pdk $::env(PDK_ROOT)
+    set kit_path [file join $pdk sky130A libs.ref sky130_fd_sc_hd lib [kit_liberty_name $corner]]
+    set kit [kit_facts $kit_path [dict get $info kit]]
+    set header [dict get $kit header]
+    if {abs([dict get $header nom_voltage] - $vdd) > 1e-6 || abs([dict get $header nom_temperature] - $temp) > 1e-6} {
+        error "$kit_path is not at $vdd V and $temp C"
+    }
+    foreach edge {rise fall} {
+        set span [expr {[dict get $header slew_upper_threshold_pct_$edge] - [dict get $header slew_lower_threshold_pct_$edge]}]
+        if {abs($span - ([dict get $header slew_upper_threshold_pct_rise] - [dict get $header slew_lower_threshold_pct_rise])) > 1e-9} {
+            error "$kit_path has slew thresholds that differ between rise and fall"
+        }
+    }
+    if {abs([dict get $header slew_derate_from_library] - 1.0) > 1e-9} {
+        error "$kit_path derates its slews; the characteriser measures them as they are"
+    }
+    foreach axis {index_1 index_2} {
+        if {[llength [dict get $kit $axis]] != 7} {
+            error "the kit's [dict get $info kit] has [llength [dict get $kit $axis]] entries in $axis, not 7"
+        }
+    }
+    set models [file join $pdk sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $models]} {
+        error "no model library $models"
+    }
+
+    set gate [expr {[dict exists $gdi_gates $cell] ? [dict get $gdi_gates $cell] : ""}]
+    set pass [expr {$gate eq "" ? "" : [lindex [dict get $info pass_nodes] 0]}]
+    return [dict create cell $cell corner $corner_name process [dict get $corner process] vdd $vdd temp $temp \
+        models $models netlist $netlist netlist_name [file join build extracted $cell.spice] ports $ports \
+        inputs $inputs output $output supplies $supplies arcs $arcs gdi_gate $gate pass_node $pass \
+        index_1 [dict get $kit index_1] index_2 [dict get $kit index_2] thresholds $header \
+        folder [file join $root build char $corner_name $cell] \
+        result [file join $root build char $corner_name $cell.tcl]]
+}
+
+# Runs the deck in its folder and returns the log and ngspice's CPU seconds, user and system.
+proc ufpac::char::run_deck {folder} {
+    # ngspice reads .spiceinit from the folder it runs in; these are the settings of signoff's
+    # own runs, so that both read the netlist alike
+    set spiceinit [open [file join $folder .spiceinit] w]
+    puts $spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $spiceinit
+    set script {cd "$1" && TIMEFORMAT='%U %S' && { time stdbuf -oL ngspice -b deck.sp >ngspice.log 2>&1 ; } 2>cpu.txt}
+    set status [catch {exec bash -c $script bash $folder} message options]
+    set log [file join $folder ngspice.log]
+    set text [expr {[file readable $log] ? [read_text $log] : ""}]
+    if {$status} {
+        set lines [split [string trimright $text \n] \n]
+        error "ngspice failed on [file join $folder deck.sp] ($message); its last lines:\n[join [lrange $lines end-9 end] \n]"
+    }
+    set times [regexp -all -inline {\S+} [read_text [file join $folder cpu.txt]]]
+    if {[llength $times] != 2 || ![string is double -strict [lindex $times 0]] || ![string is double -strict [lindex $times 1]]} {
+        error "no CPU time for [file join $folder deck.sp]"
+    }
+    return [list $text [expr {[lindex $times 0] + [lindex $times 1]}]]
+}
+
+proc ufpac::char::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc ufpac::char::summary {job results cpu_seconds} {
+    set lines {}
+    foreach arc [dict get $results arcs] {
+        set scans [lmap scan [dict get $arc prescan] {
+            string cat "{" [state_text [dict get $scan state]] "} " [plain [dict get $scan delay] 4] " ns"
+        }]
+        lappend lines "  [dict get $arc related] to [dict get $arc pin] when \"[dict get $arc when]\": swept [state_text [dict get $arc state]]; pre-scan [join $scans {, }]"
+    }
+    foreach entry [dict get $results history] found [dict values [dict get $results pass_levels]] {
+        set verdict [expr {[dict get $entry agree] ? "agree" : "differ by more than 5 % or 2 ps, and the slower is tabled"}]
+        lassign [dict get $found where] edge row column
+        set place "input [expr {$edge ? "falling" : "rising"}], [point_text $job $row $column]"
+        set starts {}
+        foreach code {0 1} name {full degraded} {
+            set spans [lmap edge {0 1} {
+                set values [lsort -real [dict get $found pass "$code $edge"]]
+                string cat [plain [lindex $values 0] 3] " to " [plain [lindex $values end] 3] " V"
+            }]
+            lappend starts "$name [join $spans { and }]"
+        }
+        lappend lines "  history [dict get $entry related] when \"[dict get $entry when]\": full [plain [dict get $entry full] 5] ns, degraded [plain [dict get $entry degraded] 5] ns where they differ most ($place), $verdict"
+        lappend lines "    [dict get $job pass_node] before the rising and the falling input: [join $starts {; }]"
+    }
+    dict for {pin values} [dict get $results capacitance] {
+        lappend lines "  capacitance $pin: rise [plain [expr {[dict get $values rise] * 1000}] 3] fF, fall [plain [expr {[dict get $values fall] * 1000}] 3] fF, in [state_text [dict get $values state]]"
+    }
+    lappend lines "  ngspice CPU [plain $cpu_seconds 2] s"
+    return "char [dict get $job cell] [dict get $job corner]:\n[join $lines \n]"
+}
+
+proc ufpac::char::characterise {root cell corner} {
+    set job [plan $root $cell $corner]
+    set folder [dict get $job folder]
+    file delete -force $folder [dict get $job result]
+    file mkdir $folder
+    write_file [file join $folder deck.sp] [deck_text $job]
+    lassign [run_deck $folder] log cpu_seconds
+    set results [collect $job [parse_log $job $log]]
+    write_file [dict get $job result] [dict_text $job $results $cpu_seconds]
+    puts [summary $job $results $cpu_seconds]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh char/char.tcl CELL CORNER"
+        exit 2
+    }
+    if {[catch {ufpac::char::characterise [file dirname $here] {*}$argv} message]} {
+        puts stderr "char [join $argv " "]: $message"
+        exit 1
+    }
+}

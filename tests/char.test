@@ -1,0 +1,274 @@
+# The characteriser's pickers, parser and deck on small stand-in data, in plain tclsh, with one
+# short ngspice run of a stand-in cell whose output never crosses its thresholds.
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases char]
+set out [file join $root build tests char]
+set argv0 tests
+source [file join $root char char.tcl]
+
+file delete -force $out
+file mkdir $out
+
+set thresholds {
+    input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50
+    output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20
+    slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80 slew_derate_from_library 1
+    nom_voltage 1.8 nom_temperature 25
+}
+
+# A job on 2 by 2 tables, as plan would give it, for a function of inputs.
+proc stand_in_job {cell inputs output function {gate ""}} {
+    global thresholds out
+    set ports [concat $inputs VGND VNB VPB VPWR $output]
+    return [dict create cell $cell corner tt process tt vdd 1.8 temp 25 models "" \
+        netlist [file join $out $cell.spice] netlist_name $cell.spice ports $ports inputs $inputs \
+        output $output supplies {VGND 0 VNB 0 VPB vdd VPWR vdd} \
+        arcs [ufpac::char::derive_arcs $inputs $output $function] gdi_gate $gate \
+        pass_node [expr {$gate eq "" ? "" : "M"}] index_1 {0.01 1.5} index_2 {0.0005 0.17} \
+        thresholds $thresholds folder [file join $out $cell] result [file join $out $cell.tcl]]
+}
+
+# The lines the deck would print for a job. delays gives each arc's pre-scan delay of every side
+# state in seconds, chosen the state the deck swept (else the slowest), histories each GDI arc's
+# full and degraded delay, and slower the history the deck swept (else the slower).
+proc stand_in_log {job delays {chosen {}} {histories {}} {slower {}}} {
+    set vdd [dict get $job vdd]
+    set points {0 0 0 1 1 0 1 1}
+    set lines {}
+    foreach arc [dict get $job arcs] number [lsearch -all [dict get $job arcs] *] {
+        set levels [expr {[dict get $arc sense] eq "positive_unate" ? "0 $vdd 0" : "$vdd 0 $vdd"}]
+        set state_delays [dict get $delays $number]
+        foreach delay $state_delays state [lsearch -all $state_delays *] {
+            foreach {row column} $points {
+                lappend lines "ufpac prescan $number $state $row $column $delay [expr {$delay * 0.9}] 2E-11 1.5E-11 $levels"
+            }
+        }
+        if {[dict exists $chosen $number]} {
+            set pick [dict get $chosen $number]
+        } else {
+            set pick [lsearch -exact $state_delays [tcl::mathfunc::max {*}$state_delays]]
+        }
+        lappend lines "ufpac chosen $number $pick"
+        if {[dict get $job gdi_gate] eq ""} {
+            foreach {row column} $points {
+                lappend lines "ufpac sweep $number $row $column 1E-10 9E-11 2E-11 1.5E-11 $levels"
+            }
+            continue
+        }
+        lassign [dict get $histories $number] full degraded
+        foreach code {0 1} delay [list $full $degraded] {
+            foreach edge {0 1} {
+                set before [expr {$edge ? $vdd : 0}]
+                foreach {row column} $points {
+                    lappend lines "ufpac history $number $code $edge $row $column $delay 2E-11 $before [expr {$vdd - $before}] $vdd"
+                }
+            }
+        }
+        set code [expr {[dict exists $slower $number] ? [dict get $slower $number] : ($degraded > $full ? 1 : 0)}]
+        lappend lines "ufpac slower $number $code"
+        foreach {row column} $points {
+            foreach edge {0 1} {
+                set before [expr {$edge ? $vdd : 0}]
+                lappend lines "ufpac edge $number $edge $row $column 1E-10 2E-11 $before [expr {$vdd - $before}] $vdd"
+            }
+        }
+    }
+    foreach pin [dict get $job inputs] number [lsearch -all [dict get $job inputs] *] {
+        set count [expr {1 << ([llength [dict get $job inputs]] - 1)}]
+        for {set state 0} {$state < $count} {incr state} {
+            set charge [expr {(2 + $state) * 1e-15 * $vdd}]
+            lappend lines "ufpac capacitance $number $state -$charge $charge"
+        }
+    }
+    lappend lines "ufpac done"
+    return [join $lines \n]\n
+}
+
+proc results_of {job text} {
+    ufpac::char::collect $job [ufpac::char::parse_log $job $text]
+}
+
+proc arc_field {results number key} {
+    dict get [lindex [dict get $results arcs] $number] $key
+}
+
+set mux [stand_in_job tgmux2_1 {A0 A1 S} X "(A0&!S) | (A1&S)"]
+set gdi [stand_in_job gdiand2_1 {A B} X "(A&B)" A]
+
+# arcs and side states
+test arcs-tgmux2_1 {tgmux2_1's arcs, whens, senses and side states} -body {
+    lmap arc [ufpac::char::derive_arcs {A0 A1 S} X "(A0&!S) | (A1&S)"] {
+        list [dict get $arc related] [dict get $arc sense] [dict get $arc when] [dict get $arc states]
+    }
+} -result {{A0 positive_unate !S {{A1 0 S 0} {A1 1 S 0}}} {A1 positive_unate S {{A0 0 S 1} {A0 1 S 1}}} {S positive_unate !A0&A1 {{A0 0 A1 1}}} {S negative_unate A0&!A1 {{A0 1 A1 0}}}}
+test arcs-ptxor2_1 {the XOR's arcs split by when into unate halves} -body {
+    lmap arc [ufpac::char::derive_arcs {A B} X "(A&!B) | (!A&B)"] {
+        list [dict get $arc related] [dict get $arc sense] [dict get $arc when]
+    }
+} -result {{A positive_unate !B} {A negative_unate B} {B positive_unate !A} {B negative_unate A}}
+test arcs-ptxnor2_1 {the XNOR's arcs split by when into unate halves} -body {
+    lmap arc [ufpac::char::derive_arcs {A B} Y "(!A&!B) | (A&B)"] {
+        list [dict get $arc related] [dict get $arc sense] [dict get $arc when]
+    }
+} -result {{A positive_unate B} {A negative_unate !B} {B positive_unate A} {B negative_unate !A}}
+test arcs-gdiand2_1 {the AND's arcs are positive when the other input is high} -body {
+    lmap arc [ufpac::char::derive_arcs {A B} X "(A&B)"] {
+        list [dict get $arc related] [dict get $arc sense] [dict get $arc when]
+    }
+} -result {{A positive_unate B} {B positive_unate A}}
+test arcs-garbled-function {a function with a stray character fails} -body {
+    ufpac::char::derive_arcs {A B} X "(A&B"
+} -returnCodes error -match glob -result "*does not parse"
+test gdi-predecessors {the full start follows the GDI gate low, the degraded one the gate high} -body {
+    list [ufpac::char::gdi_predecessors {A B} A {A 1 B 0}] [ufpac::char::gdi_predecessors {A B} A {A 0 B 1}]
+} -result {{full {A 0 B 0} degraded {A 1 B 1}} {full {A 0 B 0} degraded {A 1 B 1}}}
+
+# pre-scan
+test prescan-pick-second {of two side states the slower second is picked} -body {
+    ufpac::char::slowest_state {{state {A1 0 S 0} delay 0.101} {state {A1 1 S 0} delay 0.112}}
+} -result 1
+test prescan-pick-first {of two side states the slower first is picked} -body {
+    ufpac::char::slowest_state {{state {A1 0 S 0} delay 0.112} {state {A1 1 S 0} delay 0.101}}
+} -result 0
+test prescan-swept-second {the parsed run sweeps the slower second state} -body {
+    set results [results_of $mux [stand_in_log $mux {0 {1.01E-10 1.12E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]]
+    arc_field $results 0 state
+} -result {A1 1 S 0}
+test prescan-swept-first {the parsed run sweeps the slower first state} -body {
+    set results [results_of $mux [stand_in_log $mux {0 {1.12E-10 1.01E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]]
+    list [arc_field $results 0 state] [arc_field $results 0 prescan]
+} -result {{A1 0 S 0} {{state {A1 0 S 0} delay 0.112} {state {A1 1 S 0} delay 0.101}}}
+test prescan-faster-swept {a deck that swept the faster state fails} -body {
+    results_of $mux [stand_in_log $mux {0 {1.12E-10 1.01E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10} {0 1}]
+} -returnCodes error -match glob -result "arc A0 to X when \"!S\": the deck swept side state 1, not the slowest*"
+
+# histories of the pass node
+test history-degraded-slower {a slower degraded start is tabled} -body {
+    ufpac::char::compare_history 0.100 0.104
+} -result {slower degraded delay 0.104 agree 1}
+test history-full-slower {a slower full start is tabled} -body {
+    ufpac::char::compare_history 0.104 0.100
+} -result {slower full delay 0.104 agree 1}
+test history-at-five-percent {5 % of the faster apart still agree} -body {
+    list [dict get [ufpac::char::compare_history 0.100 0.105] agree] [dict get [ufpac::char::compare_history 0.105 0.100] agree]
+} -result {1 1}
+test history-past-five-percent {just past 5 % the histories differ, and the slower is still tabled} -body {
+    list [ufpac::char::compare_history 0.100 0.10501] [ufpac::char::compare_history 0.10501 0.100]
+} -result {{slower degraded delay 0.10501 agree 0} {slower full delay 0.10501 agree 0}}
+test history-at-two-ps {2 ps apart agree on a short delay, where 5 % is less} -body {
+    list [dict get [ufpac::char::compare_history 0.020 0.022] agree] [dict get [ufpac::char::compare_history 0.022 0.020] agree]
+} -result {1 1}
+test history-past-two-ps {just past 2 ps on a short delay the histories differ} -body {
+    list [dict get [ufpac::char::compare_history 0.020 0.02201] agree] [dict get [ufpac::char::compare_history 0.02201 0.020] agree]
+} -result {0 0}
+test history-parsed {the parsed run reports both histories and the agreement} -body {
+    set results [results_of $gdi [stand_in_log $gdi {0 1E-10 1 1E-10} {} {0 {1E-10 1.2E-10} 1 {1.1E-10 1.1E-10}}]]
+    dict get $results history
+} -result {{related A when B full 0.1 degraded 0.12 agree 0} {related B when A full 0.11 degraded 0.11 agree 1}}
+test history-one-point {histories that differ at one corner point only do not agree, and that point is reported} -body {
+    set text [stand_in_log $gdi {0 1E-10 1 1E-10} {} {0 {1E-10 1E-10} 1 {1E-10 1E-10}}]
+    set results [results_of $gdi [string map {"ufpac history 1 1 1 0 1 1E-10" "ufpac history 1 1 1 0 1 8E-11"} $text]]
+    list [dict get $results history] [dict get $results pass_levels 1 where]
+} -result {{{related A when B full 0.1 degraded 0.1 agree 1} {related B when A full 0.1 degraded 0.08 agree 0}} {1 0 1}}
+test history-faster-swept {a deck that swept the faster history fails} -body {
+    results_of $gdi [stand_in_log $gdi {0 1E-10 1 1E-10} {} {0 {1E-10 1.2E-10} 1 {1.1E-10 1.1E-10}} {0 0}]
+} -returnCodes error -match glob -result "arc A to X when \"B\": the deck swept the faster history*"
+
+# parsing
+test parse-tables {a clean stand-in run gives rows by transition and columns by load, in ns} -body {
+    set results [results_of $mux [stand_in_log $mux {0 {1E-10 1E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]]
+    list [arc_field $results 2 cell_rise] [arc_field $results 3 cell_rise] [arc_field $results 3 fall_transition]
+} -result {{{0.1 0.1} {0.1 0.1}} {{0.09 0.09} {0.09 0.09}} {{0.02 0.02} {0.02 0.02}}}
+test parse-capacitance {capacitance is charge over swing in pF, in the state of the largest} -body {
+    set results [results_of $gdi [stand_in_log $gdi {0 1E-10 1 1E-10} {} {0 {1E-10 1E-10} 1 {1E-10 1E-10}}]]
+    set values [dict get $results capacitance A]
+    list [format %.6g [dict get $values rise]] [format %.6g [dict get $values fall]] [dict get $values state]
+} -result {0.003 0.003 {B 1}}
+test parse-garbled-number {a garbled number in a result line fails} -body {
+    set text [stand_in_log $mux {0 {1E-10 1E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]
+    results_of $mux [regsub {(ufpac sweep 1 0 1) 1E-10} $text {\1 1E-1O}]
+} -returnCodes error -match glob -result "arc A1 to X when \"S\", transition 0.01 ns, load 0.17 pF: ngspice printed a garbled result line*"
+test parse-garbled-tag {a result line of no known kind fails} -body {
+    set text [stand_in_log $mux {0 {1E-10 1E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]
+    results_of $mux [string map {"ufpac chosen 2" "ufpac chosn 2"} $text]
+} -returnCodes error -match glob -result "ngspice printed a garbled result line: ufpac chosn 2*"
+test parse-never-crossed {a measure that failed leaves no zero behind but an error naming arc and point} -body {
+    set text [stand_in_log $mux {0 {1E-10 1E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]
+    set text [string map {"ufpac sweep 3 1 1 1E-10 9E-11" " meas tran m_delay2 trig v(s) val=0.9 fall=1 failed!\nufpac sweep 3 1 1 1E-10"} $text]
+    results_of $mux $text
+} -returnCodes error -match glob -result "arc S to X when \"A0&!A1\", transition 1.5 ns, load 0.17 pF: a measure never crossed its threshold (m_delay2 failed in ngspice)"
+test parse-missing-point {a point that printed nothing fails} -body {
+    set text [stand_in_log $mux {0 {1E-10 1E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]
+    results_of $mux [regsub {ufpac sweep 2 0 1 [^\n]*\n} $text ""]
+} -returnCodes error -match glob -result "arc S to X when \"!A0&A1\", transition 0.01 ns, load 0.17 pF: ngspice printed no result"
+test parse-repeated {a result printed twice fails} -body {
+    set text [stand_in_log $mux {0 {1E-10 1E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]
+    results_of $mux "[lindex [split $text \n] 0]\n$text"
+} -returnCodes error -match glob -result "*printed the result twice"
+test parse-not-settled {an output that had not reached its rail before an edge fails} -body {
+    set text [stand_in_log $mux {0 {1E-10 1E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]
+    results_of $mux [regsub {(ufpac sweep 0 1 0 [^\n]*) 1.8 0\n} $text "\\1 1.2 0\n"]
+} -returnCodes error -match glob -result "*transition 1.5 ns, load 0.0005 pF: the output stood at 1.2 V before its second edge, not at its rail"
+test parse-no-end {a run that stopped before the end of the deck fails} -body {
+    set text [stand_in_log $mux {0 {1E-10 1E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]
+    results_of $mux [string map {"ufpac done" ""} $text]
+} -returnCodes error -result "ngspice stopped before the end of the deck"
+test parse-ngspice-error {an error of ngspice's own between results fails} -body {
+    set text [stand_in_log $mux {0 {1E-10 1E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]
+    results_of $mux [string map {"ufpac chosen 1" "doAnalyses: TRAN:  Timestep too small\nufpac chosen 1"} $text]
+} -returnCodes error -match glob -result "arc A1 to X when \"S\": ngspice reported trouble: doAnalyses*"
+
+# netlist and deck
+test netlist-missing {a missing netlist fails, naming the command that writes it} -body {
+    ufpac::char::netlist_ports [file join $out no_such.spice] gdiand2_1
+} -returnCodes error -match glob -result "no netlist *no_such.spice for gdiand2_1; run signoff extract signoff/ufpac.toml gdiand2_1 first"
+test netlist-missing-plan {planning a cell without its extracted netlist fails} -setup {
+    file mkdir [file join $out bare signoff]
+    file copy -force [file join $root signoff ufpac.limits.toml] [file join $out bare signoff]
+} -body {
+    ufpac::char::plan [file join $out bare] gdiand2_1 tt
+} -returnCodes error -match glob -result "no netlist *bare/build/extracted/gdiand2_1.spice for gdiand2_1*"
+test netlist-order {the port order is the .subckt line's, across a continuation line} -body {
+    ufpac::char::netlist_ports [file join $cases permuted_ports.spice] tgmux2_1
+} -result {X VPWR VPB S A1 A0 VNB VGND}
+test deck-instance-order {the deck instantiates the cell in the netlist's port order} -body {
+    set job [dict replace $mux ports [ufpac::char::netlist_ports [file join $cases permuted_ports.spice] tgmux2_1]]
+    lsearch -inline [split [ufpac::char::deck_text $job] \n] xdut*
+} -result {xdut x vpwr vpb s a1 a0 vnb vgnd tgmux2_1}
+test deck-one-session {the deck runs on one thread and loops over the table points in one control block} -body {
+    set small [ufpac::char::deck_text $mux]
+    set large [ufpac::char::deck_text [dict replace $mux index_1 {1 2 3 4 5 6 7} index_2 {1 2 3 4 5 6 7}]]
+    list [regexp -all {(?n)^\.control$} $large] [regexp {(?n)^set num_threads=1$} $large] \
+        [expr {[regexp -all {(?n)^\s*tran } $small] == [regexp -all {(?n)^\s*tran } $large]}] \
+        [string match "\\* tgmux2_1 at tt*" $large]
+} -result {1 1 1 1}
+test kit-indices {the transitions and loads are those of the kit counterpart at the corner} -body {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib [ufpac::char::kit_liberty_name {process ss vdd 1.6 temp 100}]]
+    set facts [ufpac::char::kit_facts $kit sky130_fd_sc_hd__and2_1]
+    list [file tail $kit] [lindex [dict get $facts index_1] end] [lindex [dict get $facts index_2] end]
+} -result {sky130_fd_sc_hd__ss_100C_1v60.lib 5.0000000000 0.3364660000}
+test dict-file {the dict file names its generator and reads back with exactly its keys} -body {
+    set results [results_of $gdi [stand_in_log $gdi {0 1E-10 1 1E-10} {} {0 {1E-10 1E-10} 1 {1E-10 1E-10}}]]
+    set lines [split [ufpac::char::dict_text $gdi $results 12.5] \n]
+    set data [join [lrange $lines 1 end] \n]
+    list [string match "# Written by char/char.tcl*" [lindex $lines 0]] [dict keys $data] [dict get $data cpu_seconds] \
+        [dict get [lindex [dict get $data arcs] 0] when]
+} -result {1 {cell corner vdd temp index_1 index_2 capacitance arcs history cpu_seconds} 12.5 B}
+
+# the one ngspice run
+test ngspice-never-crosses {a real run whose output never crosses half its swing fails, and names the arc and point} -body {
+    set job [stand_in_job never_crosses A X "A"]
+    dict set job netlist [file join $cases never_crosses.spice]
+    set folder [dict get $job folder]
+    file mkdir $folder
+    ufpac::char::write_file [file join $folder deck.sp] [ufpac::char::deck_text $job]
+    lassign [ufpac::char::run_deck $folder] log cpu
+    ufpac::char::parse_log $job $log
+} -returnCodes error -match glob -result "arc A to X when \"\", transition 0.01 ns, load 0.0005 pF: a measure never crossed its threshold (m_delay1, m_slew1, m_delay2, m_slew2 failed in ngspice)"
+
+cleanupTests
