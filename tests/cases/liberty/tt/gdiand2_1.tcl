@@ -1,0 +1,27 @@
+# Stand-in for char/char.tcl: gdiand2_1 at tt on 3 by 3 tables, numbers made up for the writers' tests
+cell gdiand2_1 corner tt vdd 1.8 temp 25
+index_1 {0.02 0.042 0.3}
+index_2 {0.002 0.0045 0.03}
+capacitance {
+    A {rise 0.0017 fall 0.0018 state {B 1}}
+    B {rise 0.0025 fall 0.0024 state {A 1}}
+}
+arcs {
+    {related A pin X sense positive_unate when "" state {B 1}
+     cell_rise {{0.0951 0.1064 0.1912} {0.0988 0.1102 0.1950} {0.1397 0.1515 0.2381}}
+     cell_fall {{0.0862 0.0957 0.1603} {0.0897 0.0992 0.1640} {0.1280 0.1379 0.2041}}
+     rise_transition {{0.0402 0.0588 0.2012} {0.0421 0.0604 0.2025} {0.0770 0.0933 0.2270}}
+     fall_transition {{0.0335 0.0478 0.1504} {0.0352 0.0494 0.1517} {0.0668 0.0801 0.1749}}
+     prescan {}}
+    {related B pin X sense positive_unate when "" state {A 1}
+     cell_rise {{0.1032 0.1147 0.1998} {0.1070 0.1186 0.2037} {0.1489 0.1608 0.2476}}
+     cell_fall {{0.0940 0.1036 0.1685} {0.0976 0.1072 0.1723} {0.1366 0.1466 0.2130}}
+     rise_transition {{0.0410 0.0597 0.2023} {0.0430 0.0613 0.2036} {0.0781 0.0944 0.2283}}
+     fall_transition {{0.0343 0.0487 0.1515} {0.0361 0.0503 0.1528} {0.0678 0.0812 0.1761}}
+     prescan {}}
+}
+history {
+    {related A when "" full 0.1102 degraded 0.1131 agree 1}
+    {related B when "" full 0.1186 degraded 0.1209 agree 1}
+}
+cpu_seconds 18.0
