@@ -4,13 +4,16 @@ SHELL := /bin/bash
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(shell tclsh cells/drawn.tcl)
 STAGE := build/stage
+CORNERS := tt ss
+CHAR := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.tcl))
+JOBS ?= 2
 
 # wall and CPU time of one stage
 define timed
 	@TIMEFORMAT=$$'stage $(1): wall %R s, cpu %U s user + %S s system'; time ( $(2) )
 endef
 
-.PHONY: all lib lef unit ports grid wells lvs abut lef-check access test signoff clean
+.PHONY: all lib lef unit ports grid wells lvs abut lef-check access extract char liberty views test signoff clean
 
 all: lef
 	$(MAKE) signoff
@@ -31,6 +34,30 @@ lef: lib
 
 unit:
 	$(call timed,unit tests,tclsh tests/all.tcl)
+
+# the netlists that signoff simulates, which the characteriser simulates too
+extract:
+	@mkdir -p build
+	$(call timed,extraction,signoff extract signoff/ufpac.toml $(CELLS) >build/extract.log 2>&1 \
+		|| { tail -n 20 build/extract.log >&2; exit 1; })
+
+# one ngspice session for each cell and corner, run side by side
+char:
+	@rm -rf build/char
+	$(call timed,characterisation,$(MAKE) --no-print-directory -j$(JOBS) $(CHAR))
+
+$(CHAR): build/char/%.tcl:
+	tclsh char/char.tcl $(notdir $*) $(patsubst %/,%,$(dir $*))
+
+# Liberty at each corner and Verilog from the tt Liberty, into build/
+liberty:
+	$(call timed,liberty,$(foreach corner,$(CORNERS),tclsh char/liberty.tcl $(corner) &&) tclsh char/verilog.tcl)
+
+# the committed Liberty and Verilog, from the last build
+views:
+	mkdir -p liberty verilog
+	cp build/liberty/*.lib liberty/
+	cp build/verilog/*.v verilog/
 
 # the QA kit over the drawn cells; Magic's own messages are left out of the console
 ports grid wells lvs abut:
@@ -61,6 +88,9 @@ test:
 	$(MAKE) abut
 	$(MAKE) lef-check
 	$(MAKE) access
+	$(MAKE) extract
+	$(MAKE) char
+	$(MAKE) liberty
 	$(MAKE) signoff
 
 clean:

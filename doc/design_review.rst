@@ -10,9 +10,10 @@ or run belongs to a part that is not built yet, the row names the part and the r
 Four cells are drawn (tgmux2_1, ptxor2_1, gdiand2_1 and ptxnor2_1). They pass signoff's drawn
 checks (drc, abutment, lvs, pex, lef, original) and its logic check in every CI run. Of the QA
 kit, the entry point ``ufpac.tcl`` with its reports, the ports, grid, wells, lvs, abut and lef
-commands, ``make access`` and the generator's six faults are built. The
-fault matrix, the characteriser and Liberty, the swing benches, the routed block and its
-study, the kit survey and the kit comparison are not built yet.
+commands, ``make access`` and the generator's six faults are built, and so are the
+characteriser and the Liberty's delay, slew and capacitance tables at tt and ss. The Liberty's
+energy and leakage, the fault matrix, the swing benches, the routed block and its study, the
+kit survey and the kit comparison are not built yet.
 
 The second review's cases, and the choice of gdiand2_1's circuit after the third, were simulated
 with short ngspice decks in ``doc/review/``. Each deck runs from the repository's root as
@@ -117,11 +118,11 @@ the row template, the QA kit's commands, the widths and the budget.
        characterised at the 3 by 3 points that the comparison uses. The budget is kept in
        core-minutes (100 in all, 45 for characterisation), and each stage prints its wall and
        CPU time.
-     - In part. ``make test`` prints the wall and CPU time of each stage it has (unit tests,
-       layouts and LEF, signoff). The characterisation stage, and the characteriser test with
-       two side states of unequal delay given in both orders, come with the characteriser.
-     - ``release:view:liberty``, ``ufpac:liberty:*``, ``ufpac:arcs:*``,
-       ``release:study:kit_comparison``
+     - ``make test`` prints the wall and CPU time of each stage, characterisation included.
+       The four drawn cells at tt and ss take about 564 s of ngspice CPU time, 9.4 of the 45
+       core-minutes. ``tests/char.test`` gives the pre-scan two side states of unequal delay in
+       both orders. The kit counterparts' 3 by 3 runs come with the kit comparison.
+     - ``release:view:liberty``, ``release:study:kit_comparison``
    * - R6. Six width targets were below what the circuits need. A lower bound on one device row
        (0.135 um from diffusion to each edge, 0.17 um contacts with 0.04 um enclosure and 0.05 um
        to the gate, 0.15 um poly, 0.27 um between strips, an Euler trail of each row's diffusion
@@ -240,10 +241,11 @@ S3 would have failed the arcs check, and the rows below give the rules that repl
        as a spec row at tt and ss. Each datasheet states the weakest driver its diffusion inputs
        were simulated with and what it costs. This replaces the earlier rule of characterising
        through kit drivers.
-     - Not built yet. The arcs check judges the ideal-source tables once the characteriser
-       writes Liberty, and the routed block's study carries the spec row.
-     - ``release:view:liberty``, ``ufpac:arcs:*``, ``ufpac:routed:*``,
-       ``release:study:sta_against_spice``, ``ufpac:spec:*``, ``release:view:datasheets``
+     - The characteriser drives every input with an ideal source, and signoff's arcs check
+       passes every delay, slew and capacitance item of the four drawn cells at tt and ss in
+       each CI run. The routed block's study carries the spec row.
+     - ``ufpac:routed:*``, ``release:study:sta_against_spice``, ``ufpac:spec:*``,
+       ``release:view:datasheets``
    * - S3. Energy from the supplies misses what a pass cell draws through its held inputs. The
        case holds. In tgmux2_1 at tt with A0 = 0 and A1 = 1 held, one select cycle takes
        32.9 fJ from VPWR and 8.5 fJ from A1's source, 21 % of the total, and the pass node
@@ -256,10 +258,10 @@ S3 would have failed the arcs check, and the rows below give the rules that repl
        first written for this case broke that check's band on diffusion inputs (T2). The energy
        from all sources, held inputs included, is a datasheet and kit-comparison figure. It is
        measured the same way for the kit counterparts and checked by a second simulation.
-     - Not built yet. The arcs check's energy items judge the Liberty figure, and the kit
-       comparison carries the all-source figure and its second-simulation check.
-     - ``release:view:liberty``, ``ufpac:arcs:*``, ``release:study:kit_comparison``,
-       ``release:view:datasheets``
+     - Not built yet. The Liberty has no internal power so far, so the arcs check has no energy
+       item to judge. The kit comparison carries the all-source figure and its
+       second-simulation check.
+     - ``release:view:liberty``, ``release:study:kit_comparison``, ``release:view:datasheets``
    * - S4. A GDI delay depends on the pass node's history, which the side-state scan does not
        vary. The case is smaller than stated. In a GDI mux at ss with S = 1, A1 falling after A1
        rose starts from 0.963 V and takes 108.2 ps to the restoring inverter's output. From a
@@ -272,10 +274,13 @@ S3 would have failed the arcs check, and the rows below give the rules that repl
        through legal input sequences. Where the two delays differ by more than the arcs check's
        5 % or 2 ps, the circuit is changed (the keeper resized), because one table can match
        only one of them. Otherwise the slower delay is tabled.
-     - Not built yet. The characteriser test with two histories of unequal delay, given in both
-       orders, comes with the characteriser, and the arcs check then judges each GDI arc.
-     - ``release:view:liberty``, ``ufpac:arcs:*``, ``release:cell:gdior2_1``,
-       ``release:cell:gdimux2_1``
+     - ``tests/char.test`` gives the history comparison two starting levels of unequal delay in
+       both orders, and cases at exactly 5 % and 2 ps and just past each. For gdiand2_1 the
+       characteriser reaches M from its full level (after A low) and from the level the NMOS
+       leaves (after A high), and the two delays agree to better than 0.01 % at every corner
+       point, at tt and ss, because M is driven to a rail in every state. The arcs check passes
+       each gdiand2_1 arc. gdior2_1 and gdimux2_1 are not drawn yet.
+     - ``release:cell:gdior2_1``, ``release:cell:gdimux2_1``
    * - S5. No row held the 0.2 V margin to the restoring inverter's threshold. At ss an
        N 0.42 / P 0.42 hvt inverter switches at 0.719 V, at 0.671 V with the NMOS at 0.84 um and
        at 0.651 V with it at 1.26 um. Against the 0.531 V low that S1 measured 10 ns after a
@@ -337,11 +342,10 @@ faults.
      - Liberty carries the energy from the supplies, less leakage and the load's CV², as
        signoff defines it. The all-source energy of S3 is a datasheet and kit-comparison figure,
        measured the same way for the kit counterparts and checked by a second simulation.
-     - Not built yet. The arcs check's energy items judge the Liberty figure once the
-       characteriser writes it. The second-simulation check of one all-source figure comes with
-       the kit comparison.
-     - ``release:view:liberty``, ``ufpac:arcs:*``, ``release:study:kit_comparison``,
-       ``release:view:datasheets``
+     - Not built yet. The Liberty has no internal power so far, so the arcs check has no energy
+       item to judge. The second-simulation check of one all-source figure comes with the kit
+       comparison.
+     - ``release:view:liberty``, ``release:study:kit_comparison``, ``release:view:datasheets``
    * - T3. At the 2 ns sample the single-device GDI node misses the 0.2 V margin. A GDI AND
        schematic at ss (nfet 0.42, standard pfet 0.42, bodies on the rails, 0.42/0.42 hvt
        restoring inverter with a threshold of 0.719 V) reads 0.879 V 2 ns after A rises (margin

@@ -18,11 +18,22 @@ Transmission gates and pass devices give the muxes and XORs fewer devices than t
 Both commands run from the repository's root on a machine with the tools below.
 
     make          # build every drawn cell from its script, write its LEF, run signoff
-    make test     # the tests that CI runs: unit tests, a fresh build, the QA kit and make access on it, then signoff
+    make test     # the tests that CI runs: unit tests, a fresh build, the QA kit and make access on it, characterisation, then signoff
 
 `make` builds the layouts into `lib/` (not committed), writes each LEF into `lef/` (Magic's `lef write` with the layout's mcon cuts added under OBS, as the flow's merged kit LEF lists them, and a first line naming `cells/build.tcl`) and then runs `signoff run signoff/ufpac.toml`. The LEF files are committed, so `git diff lef/` after `make` shows a stale copy. A cell script that fails stops the build with Magic's error, and `lib/` keeps the last complete set of layouts.
 
-`make test` runs the tcltest suites in `tests/` (plain tclsh, and Magic for the layout suite), builds the cells afresh with their LEF in `build/lef/`, runs every command of the QA kit on them and `make access`, and runs `signoff run signoff/ufpac.toml` whole, which compares the committed LEF with the fresh one. It fails when any of these fails.
+`make test` runs the tcltest suites in `tests/` (plain tclsh, and Magic for the layout suite), builds the cells afresh with their LEF in `build/lef/`, runs every command of the QA kit on them and `make access`, characterises them into `build/liberty/` and `build/verilog/`, and runs `signoff run signoff/ufpac.toml` whole, which compares the committed LEF with the fresh one. It fails when any of these fails.
+
+## Characterisation
+
+The Liberty in `liberty/` comes from our own ngspice runs on the netlists that `signoff extract` writes, the same ones signoff's arcs check simulates again. `char/char.tcl CELL CORNER` writes one deck for a cell and corner that sweeps every arc over 7 by 7 tables in one ngspice session on one thread, with every input an ideal source and a straight input ramp. The tables take the kit counterpart's own transitions and loads at that corner from the kit's Liberty, and its thresholds (50 % for delay, 20 % and 80 % for slew). A pre-scan at the four corner points of each table picks the slowest side state, and only that state is swept. XOR and XNOR arcs, and the select of tgmux2_1, are split by `when` into their unate halves. gdiand2_1's arcs are also run from both starting levels of its pass node M, and the report says whether the two agree. Pin capacitance is charge over swing in the state that gives the largest value.
+
+    make extract   # signoff extract of the drawn cells into build/extracted/
+    make char      # every cell at tt and ss, two at a time (JOBS=2), into build/char/
+    make liberty   # build/liberty/ufpac__tt_025C_1v80.lib and ufpac__ss_100C_1v60.lib, and build/verilog/
+    make views     # copies both into liberty/ and verilog/, which are committed
+
+`char/liberty.tcl` writes each corner's Liberty with a header like the kit's, and `char/verilog.tcl` writes each cell's Verilog model from the tt Liberty, with a `specify` block whose delays are the table entries nearest 0.05 ns and 4 fF. signoff's `[[rebuilt]]` items compare the committed files with the ones `make test` has just built. The Liberty has no internal power or leakage yet.
 
 ## QA kit
 
@@ -62,4 +73,4 @@ The project needs the `signoff` command, which judges the drawn cells (DRC, abut
 
 ## Tools
 
-The build uses Magic 8.3 with the sky130A tech file from `$PDK_ROOT`, Netgen, ngspice, KLayout and OpenROAD-flow-scripts' sky130hd platform in `$FLOW_HOME` (for the li1 track grid), together with tclsh. All of them are used where they are installed, and none is copied into the repository. `.ci/run` installs the Debian packages it needs (tcl, make, patch) and stops with a message when one of the EDA tools is missing, since those are not Debian packages here.
+The build uses Magic 8.3 with the sky130A tech file from `$PDK_ROOT`, Netgen, ngspice, KLayout, OpenROAD with OpenSTA, Yosys, Icarus Verilog and OpenROAD-flow-scripts' sky130hd platform in `$FLOW_HOME` (for the li1 track grid, the tech LEF and the merged kit LEF), together with tclsh and tcllib. All of them are used where they are installed, and none is copied into the repository. `.ci/run` installs the Debian packages it needs (tcl, tcllib, make, patch) and stops with a message when one of the EDA tools is missing, since those are not Debian packages here.
