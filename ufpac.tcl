@@ -470,6 +470,39 @@ proc qa::signoff_checks {command name entries checks} {
     return [read_signoff_report $report $checks]
 }
 
+# One signoff configuration for the cells of a glob: its items of one check, or the reason it
+# could not run.
+proc qa::signoff_batch {command name entries check} {
+    if {[llength $entries] == 0} {
+        return {items {} problem ""}
+    }
+    if {[catch {signoff_checks $command $name $entries $check} found]} {
+        return [dict create items {} problem $found]
+    }
+    return [dict create items [dict get $found $check] problem ""]
+}
+
+# Reports the items of a batch that belong to cell name (named so, or name/...), each as the
+# check "CHECK ITEM" quoting signoff's text. A batch that could not run, or one with no item
+# of the cell, is an error.
+proc qa::report_items {batch check name} {
+    if {[dict get $batch problem] ne ""} {
+        report::check error signoff [dict get $batch problem]
+        return
+    }
+    set count 0
+    foreach item [dict get $batch items] {
+        lassign $item item_name status text
+        if {$item_name eq $name || [string match $name/* $item_name]} {
+            report::check $status "$check $item_name" "signoff says \"$text\""
+            incr count
+        }
+    }
+    if {$count == 0} {
+        report::check error signoff "signoff's report.json has no $check item for $name"
+    }
+}
+
 # The items of each check in a report.json. A missing, empty or garbled report, a missing
 # check or an item with an unknown status is an error.
 proc qa::read_signoff_report {path checks} {

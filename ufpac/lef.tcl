@@ -5,8 +5,7 @@
 
 namespace eval qa::lef {
     variable reads {lef schematic}
-    variable items {}
-    variable problem ""
+    variable batch {items {} problem ""}
     variable merged {platforms sky130hd lef sky130_fd_sc_hd_merged.lef}
 
     # LEF layers and the Magic layer each one is drawn with
@@ -63,8 +62,7 @@ proc qa::lef::schematic_of {cell files} {
 }
 
 proc qa::lef::prepare {cells files} {
-    variable items
-    variable problem
+    variable batch
     set entries {}
     foreach cell $cells {
         if {![catch {source_of $cell $files} lef]} {
@@ -75,19 +73,11 @@ proc qa::lef::prepare {cells files} {
             lappend entries $entry
         }
     }
-    if {[llength $entries] == 0} {
-        return
-    }
-    if {[catch {qa::signoff_checks lef qa-lef $entries lef} found]} {
-        set problem $found
-    } else {
-        set items [dict get $found lef]
-    }
+    set batch [qa::signoff_batch lef qa-lef $entries lef]
 }
 
 proc qa::lef::run {cell files} {
-    variable items
-    variable problem
+    variable batch
     set name [dict get $cell name]
     if {[catch {source_of $cell $files} lef]} {
         qa::report::check error lef $lef
@@ -95,22 +85,7 @@ proc qa::lef::run {cell files} {
     }
     qa::report::note "LEF: $lef"
 
-    # signoff's lef check
-    if {$problem ne ""} {
-        qa::report::check error signoff $problem
-    } else {
-        set mine 0
-        foreach item $items {
-            lassign $item item_name status text
-            if {$item_name eq $name || [string match $name/* $item_name]} {
-                qa::report::check $status "lef $item_name" "signoff says \"$text\""
-                incr mine
-            }
-        }
-        if {$mine == 0} {
-            qa::report::check error signoff "signoff's report.json has no lef item for $name"
-        }
-    }
+    qa::report_items $batch lef $name
 
     set macro [read_macro $lef $name]
     pins $cell $macro

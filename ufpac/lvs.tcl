@@ -3,13 +3,11 @@
 
 namespace eval qa::lvs {
     variable reads {schematic}
-    variable items {}
-    variable problem ""
+    variable batch {items {} problem ""}
 }
 
 proc qa::lvs::prepare {cells files} {
-    variable items
-    variable problem
+    variable batch
     set schematics [qa::given $files schematic]
     set entries {}
     foreach cell $cells {
@@ -24,19 +22,11 @@ proc qa::lvs::prepare {cells files} {
         }
         lappend entries $entry
     }
-    if {[llength $entries] == 0} {
-        return
-    }
-    if {[catch {qa::signoff_checks lvs qa-lvs $entries lvs} found]} {
-        set problem $found
-    } else {
-        set items [dict get $found lvs]
-    }
+    set batch [qa::signoff_batch lvs qa-lvs $entries lvs]
 }
 
 proc qa::lvs::run {cell files} {
-    variable items
-    variable problem
+    variable batch
     set schematics [qa::given $files schematic]
     set name [dict get $cell name]
     if {[llength $schematics] == 0} {
@@ -52,20 +42,5 @@ proc qa::lvs::run {cell files} {
         return
     }
     qa::report::note "matched against the .subckt $name of $schematic by signoff run --only lvs"
-    if {$problem ne ""} {
-        qa::report::check error signoff $problem
-        return
-    }
-
-    set mine 0
-    foreach item $items {
-        lassign $item item_name status text
-        if {$item_name eq $name || [string match $name/* $item_name]} {
-            qa::report::check $status "lvs $item_name" "signoff says \"$text\""
-            incr mine
-        }
-    }
-    if {$mine == 0} {
-        qa::report::check error signoff "signoff's report.json has no lvs item for $name"
-    }
+    qa::report_items $batch lvs $name
 }
