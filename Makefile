@@ -49,15 +49,18 @@ char:
 $(CHAR): build/char/%.tcl:
 	tclsh char/char.tcl $(notdir $*) $(patsubst %/,%,$(dir $*))
 
-# Liberty at each corner and Verilog from the tt Liberty, into build/
+# Liberty at each corner and Verilog from the tt Liberty, into build/, and the energy page,
+# whose second simulation must agree with the characteriser within 10 %
 liberty:
-	$(call timed,liberty,$(foreach corner,$(CORNERS),tclsh char/liberty.tcl $(corner) &&) tclsh char/verilog.tcl)
+	$(call timed,liberty,$(foreach corner,$(CORNERS),tclsh char/liberty.tcl $(corner) &&) tclsh char/verilog.tcl \
+		&& tclsh char/document.tcl build/doc/characterisation.md)
 
-# the committed Liberty and Verilog, from the last build
+# the committed Liberty, Verilog and energy page, from the last build
 views:
 	mkdir -p liberty verilog
 	cp build/liberty/*.lib liberty/
 	cp build/verilog/*.v verilog/
+	cp build/doc/characterisation.md doc/
 
 # the QA kit over the drawn cells; Magic's own messages are left out of the console
 ports grid wells lvs abut:

@@ -127,3 +127,19 @@ proc ufpac::char::gdi_predecessors {inputs gate start} {
     }
     return [list full [dict get $found full] degraded [dict get $found degraded]]
 }
+
+# The states of the other inputs in which pin moves and the output stands still, from the arcs
+# that the function gives.
+proc ufpac::char::quiet_states {job pin} {
+    set others [lsearch -all -inline -not -exact [dict get $job inputs] $pin]
+    set moving {}
+    foreach arc [dict get $job arcs] {
+        if {[dict get $arc related] eq $pin} {
+            lappend moving {*}[dict get $arc states]
+        }
+    }
+    return [lmap state [assignments $others] {
+        if {$state in $moving} continue
+        set state
+    }]
+}

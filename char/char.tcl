@@ -145,6 +145,13 @@ proc ufpac::char::summary {job results cpu_seconds} {
     dict for {pin values} [dict get $results capacitance] {
         lappend lines "  capacitance $pin: rise [plain [expr {[dict get $values rise] * 1000}] 3] fF, fall [plain [expr {[dict get $values fall] * 1000}] 3] fF, in [state_text [dict get $values state]]"
     }
+    dict for {pin values} [dict get $results input_power] {
+        set sums [lmap rise [dict get $values rise] fall [dict get $values fall] {expr {($rise + $fall) * 1000}}]
+        set sums [lsort -real $sums]
+        lappend lines "  input energy $pin: rise plus fall [plain [lindex $sums 0] 3] to [plain [lindex $sums end] 3] fJ over the transitions"
+    }
+    set leakage [leakage_summary [dict get $results leakage]]
+    lappend lines "  leakage: mean [plain [expr {[dict get $leakage mean] * 1000}] 3] pW, highest [plain [expr {[dict get $leakage worst] * 1000}] 3] pW in [state_text [dict get $leakage worst_state]]"
     lappend lines "  ngspice CPU [plain $cpu_seconds 2] s"
     return "char [dict get $job cell] [dict get $job corner]:\n[join $lines \n]"
 }

@@ -1,8 +1,9 @@
 # The ngspice deck that characterises one cell at one corner in a single session.
 # Every input is a pulse source whose levels and times are altered point by point, and each
-# transient prints one "ufpac" line that char/results.tcl reads back. The slowest side state of
+# transient prints "ufpac" lines that char/results.tcl reads back. The slowest side state of
 # each arc, and for a GDI cell the slower history of its pass node, is picked inside the session,
-# so that the sweep follows the pre-scan without a second start of ngspice.
+# so that the sweep follows the pre-scan without a second start of ngspice. The sweep's own
+# transients also give the charge that every source delivers at each edge.
 
 namespace eval ufpac::char {
     variable lead 1e-10
@@ -13,6 +14,7 @@ namespace eval ufpac::char {
     variable step_floor 5e-13
     variable edge_base 1.5e-11
     variable edge_rate 4e3
+    variable leakage_gmin 1e-15
 }
 
 proc ufpac::char::node {port} {
@@ -21,6 +23,11 @@ proc ufpac::char::node {port} {
 
 proc ufpac::char::source_name {pin} {
     return "v[node $pin]"
+}
+
+# Every source of the deck in the order of the energy and leakage lines: supplies, then inputs.
+proc ufpac::char::sources {job} {
+    return [concat [dict keys [dict get $job supplies]] [dict get $job inputs]]
 }
 
 # Volts at a share of the swing, from a Liberty percentage.
@@ -66,7 +73,7 @@ proc ufpac::char::timing_lines {transition load {extra ""} {step ""}} {
     } else {
         lappend lines "let max_step = $step"
     }
-    lappend lines "let t_last = t_end - max_step"
+    lappend lines "let t_settled = t2 - max_step" "let t_last = t_end - max_step"
     return $lines
 }
 
@@ -89,6 +96,31 @@ proc ufpac::char::edge_measures {job suffix pin output direction sense start} {
         "meas tran m_slew$suffix trig $out val=$first $out_direction=1 td=\$&$start targ $out val=$second $out_direction=1 td=\$&$start"]
 }
 
+# The energy of one window from start to finish: what the moving input's source delivers, and
+# the charge of every source, each less its standing current at the moment settled. The line
+# carries these after its tag and ids.
+proc ufpac::char::energy_lines {job window start finish settled tag} {
+    set lines [list "meas tran m_work$window integ m_power from=\$&$start to=\$&$finish" \
+        "meas tran m_idle$window find m_power at=\$&$settled" \
+        "let m_energy$window = m_idle$window * ($finish - $start) - m_work$window"]
+    set values [list "\$&m_energy$window"]
+    foreach port [sources $job] index [lsearch -all [sources $job] *] {
+        set current "i([source_name $port])"
+        set name ${window}_$index
+        lappend lines "meas tran m_charge$name integ $current from=\$&$start to=\$&$finish" \
+            "meas tran m_standing$name find $current at=\$&$settled" \
+            "let m_net$name = m_standing$name * ($finish - $start) - m_charge$name"
+        lappend values "\$&m_net$name"
+    }
+    lappend lines "echo \"ufpac $tag [join $values]\""
+    return $lines
+}
+
+# Power into the cell from the moving input's source, negative while it delivers.
+proc ufpac::char::power_line {pin} {
+    return "let m_power = v([node $pin]) * i([source_name $pin])"
+}
+
 proc ufpac::char::keep_worst {worst names} {
     set lines {}
     foreach name $names {
@@ -98,7 +130,8 @@ proc ufpac::char::keep_worst {worst names} {
 }
 
 # A transient with both edges, the input rising at t1 and falling at t2, from the operating point.
-proc ufpac::char::pair_body {job arc tag transition load {worst ""}} {
+# With energy, the ids of its energy lines, it also integrates each edge's charges.
+proc ufpac::char::pair_body {job arc tag transition load {worst ""} {energy ""}} {
     set pin [dict get $arc related]
     set output [dict get $arc pin]
     set sense [dict get $arc sense]
@@ -113,13 +146,18 @@ proc ufpac::char::pair_body {job arc tag transition load {worst ""}} {
     if {$worst ne ""} {
         lappend lines {*}[keep_worst $worst {m_delay1 m_delay2}]
     }
+    if {$energy ne ""} {
+        lappend lines [power_line $pin]
+        lappend lines {*}[energy_lines $job 1 t1 t2 t_settled "energy $energy 0 \$&row \$&column"]
+        lappend lines {*}[energy_lines $job 2 t2 t_end t_last "energy $energy 1 \$&row \$&column"]
+    }
     lappend lines "destroy all"
     return $lines
 }
 
 # A transient with one edge: the inputs stand at before, change to start at t1, and the arc's
-# input moves at t2.
-proc ufpac::char::single_body {job arc tag before start direction transition load {worst ""}} {
+# input moves at t2. With energy, the ids of its energy line, it also integrates that edge's charges.
+proc ufpac::char::single_body {job arc tag before start direction transition load {worst ""} {energy ""}} {
     set pin [dict get $arc related]
     set output [dict get $arc pin]
     set specs {}
@@ -147,6 +185,10 @@ proc ufpac::char::single_body {job arc tag before start direction transition loa
     lappend lines "echo \"ufpac $tag \$&row \$&column \$&m_delay \$&m_slew \$&m_level1 \$&m_level2 \$&m_pass\""
     if {$worst ne ""} {
         lappend lines {*}[keep_worst $worst m_delay]
+    }
+    if {$energy ne ""} {
+        lappend lines [power_line $pin]
+        lappend lines {*}[energy_lines $job 1 t2 t_end t_last "energy $energy \$&row \$&column"]
     }
     lappend lines "destroy all"
     return $lines
@@ -195,7 +237,7 @@ proc ufpac::char::arc_block {job number arc} {
         set inner [alters [held $state]]
         if {[dict get $job gdi_gate] eq ""} {
             lappend inner "* sweep"
-            lappend inner {*}[table_loop $job [pair_body $job $arc "sweep $number" $point $load]]
+            lappend inner {*}[table_loop $job [pair_body $job $arc "sweep $number" $point $load "" $number]]
         } else {
             lappend inner {*}[history_block $job $number $arc $state]
         }
@@ -221,7 +263,7 @@ proc ufpac::char::history_block {job number arc state} {
                 $direction $point $load history_worst_$code]
             lappend lines {*}[corner_loop $body]
             dict lappend sweeps $code {*}[single_body $job $arc "edge $number $edge" [dict get $before $history] \
-                $start $direction $point $load]
+                $start $direction $point $load "" "$number $edge"]
         }
     }
     lappend lines "let arc_history = 0" "if history_worst_1 > history_worst_0" "  let arc_history = 1" "end" \
@@ -254,6 +296,49 @@ proc ufpac::char::capacitance_block {job} {
     return $lines
 }
 
+# Each input's energy over the table's transitions at its lightest load, in every state of the
+# other inputs in which the output stands still. With no output edge to resolve, these runs take
+# the coarsest step, which moves their energy by under 2 % and costs a third of the time.
+proc ufpac::char::quiet_block {job} {
+    set rows [llength [dict get $job index_1]]
+    set out "v([node [dict get $job output]])"
+    set lines [list "* input energy"]
+    foreach pin [dict get $job inputs] pin_number [lsearch -all [dict get $job inputs] *] {
+        set states [quiet_states $job $pin]
+        foreach state $states index [lsearch -all $states *] {
+            set body [timing_lines {index_1[row]} {index_2[0]} "" step_ceiling]
+            lappend body {*}[alters [list $pin {0 1 t1 settle}]] {*}[run_lines]
+            lappend body "meas tran m_level1 find $out at=\$&t1" "meas tran m_level2 find $out at=\$&t2" \
+                "meas tran m_level3 find $out at=\$&t_last" [power_line $pin]
+            lappend body {*}[energy_lines $job 1 t1 t2 t_settled "quiet $pin_number $index 0 \$&row \$&m_level1 \$&m_level2"]
+            lappend body {*}[energy_lines $job 2 t2 t_end t_last "quiet $pin_number $index 1 \$&row \$&m_level2 \$&m_level3"]
+            lappend body "destroy all"
+            lappend lines "* $pin in [state_text $state]" {*}[alters [held $state]] "let row = 0" "while row < $rows"
+            lappend lines {*}[indent $body] "  let row = row + 1" "end"
+        }
+    }
+    return $lines
+}
+
+# The current of every source at the operating point of each input state.
+proc ufpac::char::leakage_block {job} {
+    variable leakage_gmin
+    # The default gmin of 1e-12 S carries several times the cells' own leakage, so the operating
+    # points run at 1e-15 S, where a thousandth of that moves the figures by under 1 %.
+    set lines [list "* leakage" "option gmin=$leakage_gmin"]
+    set states [assignments [dict get $job inputs]]
+    foreach state $states index [lsearch -all $states *] {
+        lappend lines "* [state_text $state]" {*}[alters [held $state]] "op"
+        set values {}
+        foreach port [sources $job] number [lsearch -all [sources $job] *] {
+            lappend lines "let m_current$number = -i([source_name $port])"
+            lappend values "\$&m_current$number"
+        }
+        lappend lines "echo \"ufpac leakage $index [join $values]\"" "destroy all"
+    }
+    return $lines
+}
+
 proc ufpac::char::deck_text {job} {
     variable lead
     variable settle_base
@@ -265,7 +350,7 @@ proc ufpac::char::deck_text {job} {
     variable edge_rate
 
     set vdd [dict get $job vdd]
-    set lines [list "* [dict get $job cell] at [dict get $job corner] ($vdd V, [dict get $job temp] C): delays, slews and pin capacitance, from char/char.tcl"]
+    set lines [list "* [dict get $job cell] at [dict get $job corner] ($vdd V, [dict get $job temp] C): delays, slews, energy, pin capacitance and leakage, from char/char.tcl"]
     if {[dict get $job models] ne ""} {
         lappend lines ".lib [dict get $job models] [dict get $job process]"
     }
@@ -298,7 +383,7 @@ proc ufpac::char::deck_text {job} {
     # Vectors made after the first transient would belong to its plot and go with destroy all,
     # so every vector that a loop carries is made here, in the constant plot.
     lappend lines "" "* loop vectors"
-    foreach name {row column corner ramp load settle t1 t2 t_end t_last max_step state_worst arc_worst arc_state
+    foreach name {row column corner ramp load settle t1 t2 t_end t_settled t_last max_step state_worst arc_worst arc_state
                   history_worst_0 history_worst_1 arc_history} {
         lappend lines "let $name = 0"
     }
@@ -310,6 +395,7 @@ proc ufpac::char::deck_text {job} {
     foreach arc [dict get $job arcs] number [lsearch -all [dict get $job arcs] *] {
         lappend lines "" {*}[arc_block $job $number $arc]
     }
-    lappend lines "" {*}[capacitance_block $job] "" "echo \"ufpac done\"" ".endc" ".end"
+    lappend lines "" {*}[quiet_block $job] "" {*}[capacitance_block $job] "" {*}[leakage_block $job]
+    lappend lines "" "echo \"ufpac done\"" ".endc" ".end"
     return [join $lines \n]\n
 }

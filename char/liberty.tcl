@@ -6,11 +6,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells library.tcl]
 
 namespace eval liberty {
-    variable top_keys {cell corner vdd temp index_1 index_2 capacitance arcs history cpu_seconds}
-    variable arc_keys {related pin sense when cell_rise cell_fall rise_transition fall_transition}
-    variable arc_extras {state prescan}
+    variable top_keys {cell corner vdd temp index_1 index_2 capacitance input_power leakage cell_leakage_power arcs history cpu_seconds}
+    variable arc_keys {related pin sense when cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
+    variable arc_extras {state prescan all_source_rise all_source_fall}
     variable history_keys {related when full degraded agree}
     variable tables {cell_rise rise_transition cell_fall fall_transition}
+    variable power_tables {rise_power fall_power}
     variable senses {positive_unate negative_unate non_unate}
 }
 
@@ -92,12 +93,29 @@ proc liberty::expression_names {where text} {
     return [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $text]]
 }
 
+# A dict file holds, after its comment lines:
+#   cell, corner, vdd (V), temp (C), and index_1 (ns) and index_2 (pF), the axes of every table
+#   capacitance    input -> {rise PF fall PF state S}, charge over swing in the state S of the largest
+#   input_power    input -> {rise {PJ ...} fall {PJ ...} states {S ...}}, the supplies' energy at the
+#                  input's own edges over index_1 while the output stands still, as the mean over
+#                  those states, for the inputs that have such a state
+#   leakage        a list of {state S power NW supplies NW}, one for every input state, with the DC
+#                  power of all sources, which Liberty carries, and of the supplies alone
+#   cell_leakage_power   the mean of the states' power in nW
+#   arcs           a list of {related pin sense when}, each with the rows by index_1 of cell_rise,
+#                  cell_fall, rise_transition and fall_transition (ns), and of rise_power and
+#                  fall_power (pJ), the supplies' energy at the output's edge less half the load's
+#                  CV2. all_source_rise and all_source_fall add what the input sources gave, and
+#                  state and prescan record the side state swept. These four are not written.
+#   history        a list of {related when full degraded agree}, a GDI arc's two starting levels
+#   cpu_seconds    ngspice's CPU time
 proc liberty::read_char {path name corner} {
     variable top_keys
     variable arc_keys
     variable arc_extras
     variable history_keys
     variable tables
+    variable power_tables
     variable senses
 
     if {![file readable $path]} {
@@ -141,6 +159,52 @@ proc liberty::read_char {path name corner} {
         }
     }
 
+    # input energy
+    set input_power [dict get $data input_power]
+    need_keys "$where input_power" $input_power {} $inputs
+    dict for {pin values} $input_power {
+        need_keys "$where input_power of $pin" $values {rise fall} {states}
+        foreach edge {rise fall} {
+            set row [dict get $values $edge]
+            if {![string is list $row] || [llength $row] != [llength $index_1]} {
+                error "$where input_power $edge of $pin must have [llength $index_1] values, one for each entry of index_1"
+            }
+            foreach value $row {
+                need_number "$where input_power $edge of $pin" $value
+            }
+        }
+    }
+
+    # leakage
+    set leakage [dict get $data leakage]
+    if {![string is list $leakage]} {
+        error "$where leakage is not a list"
+    }
+    set found {}
+    foreach entry $leakage {
+        need_keys "$where leakage" $entry {state power} {supplies}
+        set state [dict get $entry state]
+        need_keys "$where leakage state {$state}" $state $inputs
+        dict for {pin level} $state {
+            if {$level ni {0 1}} {
+                error "$where leakage state {$state} gives $pin the level \"$level\""
+            }
+        }
+        need_number "$where leakage in {$state}" [dict get $entry power] 0
+        if {[dict exists $entry supplies]} {
+            need_number "$where supply leakage in {$state}" [dict get $entry supplies]
+        }
+        set code [join [lmap pin $inputs {dict get $state $pin}] ""]
+        if {$code in $found} {
+            error "$where leakage lists state {$state} twice"
+        }
+        lappend found $code
+    }
+    if {[llength $found] != (1 << [llength $inputs])} {
+        error "$where leakage has [llength $found] states, and $name has [expr {1 << [llength $inputs]}]"
+    }
+    need_number "$where cell_leakage_power" [dict get $data cell_leakage_power] 0
+
     # arcs
     set seen {}
     set arcs [dict get $data arcs]
@@ -172,7 +236,7 @@ proc liberty::read_char {path name corner} {
             error "$label is listed twice"
         }
         lappend seen $key
-        foreach table $tables {
+        foreach table [concat $tables $power_tables] {
             check_table "$label $table" [dict get $arc $table] $index_1 $index_2
         }
     }
@@ -241,9 +305,12 @@ proc liberty::template_name {index_1 index_2} {
     return "del_1_[llength $index_1]_[llength $index_2]"
 }
 
-proc liberty::table_text {kind rows index_1 index_2 indent} {
+proc liberty::table_text {kind rows index_1 index_2 indent {template ""}} {
+    if {$template eq ""} {
+        set template [template_name $index_1 $index_2]
+    }
     set inner "$indent    "
-    set lines [list "$indent$kind (\"[template_name $index_1 $index_2]\") \{"]
+    set lines [list "$indent$kind (\"$template\") \{"]
     lappend lines "${inner}index_1 (\"[numbers $index_1]\");"
     lappend lines "${inner}index_2 (\"[numbers $index_2]\");"
     set quoted [lmap row $rows {string cat \" [numbers $row] \"}]
@@ -252,7 +319,28 @@ proc liberty::table_text {kind rows index_1 index_2 indent} {
     return [join $lines \n]
 }
 
-proc liberty::header_text {name conditions vdd temp templates longest command} {
+proc liberty::power_template_name {rows {columns ""}} {
+    if {$columns eq ""} {
+        return "power_inputs_$rows"
+    }
+    return "power_outputs_${rows}_$columns"
+}
+
+# An input's energy over its transitions alone.
+proc liberty::input_power_text {kind values index_1 indent} {
+    set inner "$indent    "
+    return [join [list "$indent$kind (\"[power_template_name [llength $index_1]]\") \{" \
+        "${inner}index_1 (\"[numbers $index_1]\");" \
+        "${inner}values (\"[numbers $values]\");" \
+        "$indent\}"] \n]
+}
+
+# The when of one input state, every input named in port order: !A0&A1&!S.
+proc liberty::state_when {state inputs} {
+    return [join [lmap pin $inputs {expr {[dict get $state $pin] ? $pin : "!$pin"}}] &]
+}
+
+proc liberty::header_text {name conditions vdd temp templates power_templates longest command} {
     set lines [list \
         "/* Written by $command */" \
         "library (\"$name\") \{" \
@@ -301,6 +389,21 @@ proc liberty::header_text {name conditions vdd temp templates longest command} {
             "        index_2 (\"[join $index_2 ", "]\");" \
             "    \}"
     }
+    foreach template $power_templates {
+        lassign $template rows columns
+        set index_1 [lmap k [lseq $rows] {expr {$k + 1}}]
+        lappend lines "    power_lut_template (\"[power_template_name $rows $columns]\") \{" \
+            "        variable_1 : \"input_transition_time\";"
+        if {$columns ne ""} {
+            lappend lines "        variable_2 : \"total_output_net_capacitance\";"
+        }
+        lappend lines "        index_1 (\"[join $index_1 ", "]\");"
+        if {$columns ne ""} {
+            set index_2 [lmap k [lseq $columns] {expr {$k + 1}}]
+            lappend lines "        index_2 (\"[join $index_2 ", "]\");"
+        }
+        lappend lines "    \}"
+    }
     return [join $lines \n]
 }
 
@@ -314,15 +417,26 @@ proc liberty::lseq {count} {
 
 proc liberty::cell_text {name data area} {
     variable tables
+    variable power_tables
     set info [ufpac::cell_info $name]
     set directions [dict get $info directions]
     set index_1 [dict get $data index_1]
     set index_2 [dict get $data index_2]
+    set inputs [dict keys [dict filter $directions value input]]
 
-    set lines [list \
-        "    cell (\"$name\") \{" \
+    # leakage
+    set lines [list "    cell (\"$name\") \{"]
+    foreach entry [dict get $data leakage] {
+        lappend lines \
+            "        leakage_power () \{" \
+            "            value : [number [dict get $entry power]];" \
+            "            when : \"[state_when [dict get $entry state] $inputs]\";" \
+            "        \}"
+    }
+    lappend lines \
         "        area : [number $area];" \
         "        cell_footprint : \"[regsub {_[0-9]+$} $name ""]\";" \
+        "        cell_leakage_power : [number [dict get $data cell_leakage_power]];" \
         "        pg_pin (\"VGND\") \{" \
         "            pg_type : \"primary_ground\";" \
         "            related_bias_pin : \"VNB\";" \
@@ -342,7 +456,7 @@ proc liberty::cell_text {name data area} {
         "            pg_type : \"primary_power\";" \
         "            related_bias_pin : \"VPB\";" \
         "            voltage_name : \"VPWR\";" \
-        "        \}"]
+        "        \}"
 
     # inputs
     foreach port [dict get $info ports] {
@@ -358,8 +472,15 @@ proc liberty::cell_text {name data area} {
             "            rise_capacitance : [number $rise];" \
             "            fall_capacitance : [number $fall];" \
             "            related_power_pin : \"VPWR\";" \
-            "            related_ground_pin : \"VGND\";" \
-            "        \}"
+            "            related_ground_pin : \"VGND\";"
+        if {[dict exists $data input_power $port]} {
+            lappend lines "            internal_power () \{"
+            foreach edge {rise fall} {
+                lappend lines [input_power_text ${edge}_power [dict get $data input_power $port $edge] $index_1 "                "]
+            }
+            lappend lines "            \}"
+        }
+        lappend lines "        \}"
     }
 
     # outputs
@@ -378,6 +499,22 @@ proc liberty::cell_text {name data area} {
             "            related_power_pin : \"VPWR\";" \
             "            related_ground_pin : \"VGND\";" \
             "            max_capacitance : [number [lindex $index_2 end]];"
+        foreach arc [dict get $data arcs] {
+            if {[dict get $arc pin] ne $port} {
+                continue
+            }
+            lappend lines \
+                "            internal_power () \{" \
+                "                related_pin : \"[dict get $arc related]\";"
+            if {[dict get $arc when] ne ""} {
+                lappend lines "                when : \"[dict get $arc when]\";"
+            }
+            set template [power_template_name [llength $index_1] [llength $index_2]]
+            foreach table $power_tables {
+                lappend lines [table_text $table [dict get $arc $table] $index_1 $index_2 "                " $template]
+            }
+            lappend lines "            \}"
+        }
         foreach arc [dict get $data arcs] {
             if {[dict get $arc pin] ne $port} {
                 continue
@@ -434,12 +571,17 @@ proc liberty::main {root arguments} {
     set vdd [dict get $cells $first vdd]
     set temp [dict get $cells $first temp]
     set templates {}
+    set power_templates {}
     set longest 0
     dict for {name data} $cells {
         if {abs([dict get $data vdd] - $vdd) > 1e-9 || abs([dict get $data temp] - $temp) > 1e-9} {
             error "$name is at [dict get $data vdd] V and [dict get $data temp] C, and $first at $vdd V and $temp C"
         }
         lappend templates [list [llength [dict get $data index_1]] [llength [dict get $data index_2]]]
+        lappend power_templates [list [llength [dict get $data index_1]] [llength [dict get $data index_2]]]
+        if {[dict size [dict get $data input_power]]} {
+            lappend power_templates [list [llength [dict get $data index_1]] ""]
+        }
         set longest [expr {max($longest, [lindex [dict get $data index_1] end])}]
         foreach entry [dict get $data history] {
             if {![dict get $entry agree]} {
@@ -454,7 +596,7 @@ proc liberty::main {root arguments} {
     set name ufpac__$conditions
     set shown [string map [list $root/ ""] [file normalize $from]]
     set command "tclsh char/liberty.tcl $corner, from the dict files in $shown"
-    set parts [list [header_text $name $conditions $vdd $temp [lsort -unique $templates] $longest $command]]
+    set parts [list [header_text $name $conditions $vdd $temp [lsort -unique $templates] [lsort -unique $power_templates] $longest $command]]
     dict for {cell data} $cells {
         lappend parts [cell_text $cell $data [lef_area $root $cell]]
     }

@@ -1,18 +1,22 @@
-# Reading the deck's result lines back, picking the slowest side state and history, and writing
-# the dict file. Every line is checked against the set the deck must print, so a missing,
-# garbled or repeated line, or a measure that never crossed its threshold, is an error.
+# Reading the deck's result lines back, picking the slowest side state and history, turning
+# charges into energy and leakage, and writing the dict file. Every line is checked against the
+# set the deck must print, so a missing, garbled or repeated line, a missing vector, or a measure
+# that never crossed its threshold, is an error.
 
 namespace eval ufpac::char {
-    # words after "ufpac": how many integer ids, then how many numbers
+    # words after "ufpac": how many integer ids, then how many numbers, to which energy, quiet
+    # and leakage lines add one for each source of the deck
     variable line_forms {
         prescan {4 7} chosen {1 1} history {5 5} slower {1 1} sweep {3 7} edge {4 5}
-        capacitance {2 2} done {0 0}
+        capacitance {2 2} energy {4 1} quiet {4 3} leakage {1 0} done {0 0}
     }
+    variable per_source {energy quiet leakage}
     variable id_names {
         prescan {arc state row column} chosen {arc} history {arc history edge row column}
         slower {arc} sweep {arc row column} edge {arc edge row column} capacitance {pin state}
-        done {}
+        energy {arc edge row column} quiet {pin state edge row} leakage {state} done {}
     }
+    variable dict_keys {cell corner vdd temp index_1 index_2 capacitance input_power leakage cell_leakage_power arcs history cpu_seconds}
     variable histories {full degraded}
     variable settled_share 0.01
     variable agree_share 0.05
@@ -49,7 +53,35 @@ proc ufpac::char::compare_history {full degraded} {
     return [dict create slower $slower delay [expr {max($full, $degraded)}] agree $agree]
 }
 
+# The highest and the mean leakage of states, each {state S power NW}; the first of equals is
+# the highest. The mean, every state weighted alike, is the kit's cell_leakage_power.
+proc ufpac::char::leakage_summary {states} {
+    if {[llength $states] == 0} {
+        error "no leakage state to sum up"
+    }
+    set worst [lindex $states 0]
+    set total 0.0
+    foreach entry $states {
+        if {[dict get $entry power] > [dict get $worst power]} {
+            set worst $entry
+        }
+        set total [expr {$total + [dict get $entry power]}]
+    }
+    return [dict create worst [dict get $worst power] worst_state [dict get $worst state] \
+        mean [expr {$total / [llength $states]}]]
+}
+
 # parsing
+
+proc ufpac::char::line_form {job tag} {
+    variable line_forms
+    variable per_source
+    lassign [dict get $line_forms $tag] id_count value_count
+    if {$tag in $per_source} {
+        incr value_count [llength [sources $job]]
+    }
+    return [list $id_count $value_count]
+}
 
 proc ufpac::char::arc_text {job number} {
     set arc [lindex [dict get $job arcs] $number]
@@ -82,8 +114,21 @@ proc ufpac::char::place_text {job tag ids} {
     if {[dict exists $place arc] && [dict get $place arc] < [llength [dict get $job arcs]]} {
         lappend words [arc_text $job [dict get $place arc]]
     }
-    if {$tag eq "capacitance" && [dict exists $place pin] && [dict get $place pin] < [llength [dict get $job inputs]]} {
-        lappend words "capacitance of [lindex [dict get $job inputs] [dict get $place pin]]"
+    if {$tag in {capacitance quiet} && [dict exists $place pin] && [dict get $place pin] < [llength [dict get $job inputs]]} {
+        set pin [lindex [dict get $job inputs] [dict get $place pin]]
+        lappend words [expr {$tag eq "quiet" ? "energy of $pin" : "capacitance of $pin"}]
+        if {$tag eq "quiet" && [dict exists $place state]} {
+            set states [quiet_states $job $pin]
+            if {[dict get $place state] < [llength $states]} {
+                lappend words "in [state_text [lindex $states [dict get $place state]]]"
+            }
+        }
+    }
+    if {$tag eq "leakage" && [dict exists $place state]} {
+        set states [assignments [dict get $job inputs]]
+        if {[dict get $place state] < [llength $states]} {
+            lappend words "leakage in [state_text [lindex $states [dict get $place state]]]"
+        }
     }
     if {[dict exists $place history] && [dict get $place history] < 2} {
         lappend words "[lindex $histories [dict get $place history]] pass node"
@@ -93,6 +138,8 @@ proc ufpac::char::place_text {job tag ids} {
     }
     if {[dict exists $place row] && [dict exists $place column]} {
         lappend words [point_text $job [dict get $place row] [dict get $place column]]
+    } elseif {[dict exists $place row] && [dict get $place row] < [llength [dict get $job index_1]]} {
+        lappend words "transition [plain [lindex [dict get $job index_1] [dict get $place row]] 10] ns"
     }
     if {$words eq ""} {
         return "the $tag line"
@@ -103,6 +150,19 @@ proc ufpac::char::place_text {job tag ids} {
 # Lines of ngspice's own that mean a run went wrong.
 proc ufpac::char::is_trouble {line} {
     return [regexp -nocase {\merror\M|failed!|aborted|timestep too small|singular matrix|no such vector|no convergence} $line]
+}
+
+# A vector that a measure or let asked for and ngspice did not have, such as a supply's current.
+proc ufpac::char::check_vectors {place trouble} {
+    set missing {}
+    foreach line $trouble {
+        if {[regexp -nocase {no such vector(?: as)?\s+'?([^'\s]+)'?} $line -> name]} {
+            lappend missing [string trimright $name .]
+        }
+    }
+    if {$missing ne ""} {
+        error "$place: ngspice has no vector [join [lsort -unique $missing] {, }]"
+    }
 }
 
 # {tag ids} -> numbers, for every "ufpac" line of the log.
@@ -122,7 +182,7 @@ proc ufpac::char::parse_log {job text} {
         if {![dict exists $line_forms $tag]} {
             error "ngspice printed a garbled result line: $line"
         }
-        lassign [dict get $line_forms $tag] id_count value_count
+        lassign [line_form $job $tag] id_count value_count
         set ids [lrange $words 2 [expr {1 + $id_count}]]
         set values [lrange $words [expr {2 + $id_count}] end]
         foreach id $ids {
@@ -131,6 +191,7 @@ proc ufpac::char::parse_log {job text} {
             }
         }
         set place [place_text $job $tag $ids]
+        check_vectors $place $trouble
         if {[llength $ids] < $id_count || [llength $values] < $value_count} {
             set failed [lmap line [lsearch -all -inline -glob $trouble *failed!*] {
                 lindex [regexp -inline {meas\s+\w+\s+(\w+)} $line] 1
@@ -158,6 +219,7 @@ proc ufpac::char::parse_log {job text} {
         dict set records $key $values
     }
     if {$trouble ne ""} {
+        check_vectors "after the last result" $trouble
         error "ngspice reported trouble after its last result: [join $trouble {; }]"
     }
     if {![dict exists $records done]} {
@@ -332,6 +394,113 @@ proc ufpac::char::collect_capacitance {job records} {
     return $capacitance
 }
 
+# The level of a source: a supply's own, or an input's in state.
+proc ufpac::char::source_level {job state port} {
+    set vdd [dict get $job vdd]
+    if {[dict exists $job supplies $port]} {
+        return [expr {[dict get $job supplies $port] eq "vdd" ? $vdd : 0.0}]
+    }
+    if {![dict exists $state $port]} {
+        error "no level for $port in [state_text $state]"
+    }
+    return [expr {[dict get $state $port] * $vdd}]
+}
+
+# The energy of one window in pJ, from an energy line's numbers: the moving input's own energy,
+# then each source's charge. The supply figure is the supplies' charge at their levels, and the
+# all-source figure adds the moving input's energy and every held input's charge at its level.
+# Where the output switched, both lose half the load's CV2.
+proc ufpac::char::window_energy {job state pin values load switched} {
+    set supply 0.0
+    set held 0.0
+    foreach port [sources $job] charge [lrange $values 1 end] {
+        if {[dict exists $job supplies $port]} {
+            set supply [expr {$supply + [source_level $job $state $port] * $charge}]
+        } elseif {$port ne $pin} {
+            set held [expr {$held + [source_level $job $state $port] * $charge}]
+        }
+    }
+    set vdd [dict get $job vdd]
+    set stored [expr {$switched ? 0.5 * $load * 1e-12 * $vdd * $vdd : 0.0}]
+    return [dict create supply [expr {($supply - $stored) * 1e12}] \
+        all [expr {($supply + [lindex $values 0] + $held - $stored) * 1e12}]]
+}
+
+# Supply and all-source energy of an arc's swept state at every point, by edge of the input.
+proc ufpac::char::collect_energy {job records number arc state} {
+    set pin [dict get $arc related]
+    set tables {}
+    foreach row [lsearch -all [dict get $job index_1] *] {
+        foreach column [lsearch -all [dict get $job index_2] *] {
+            set load [lindex [dict get $job index_2] $column]
+            foreach edge {0 1} name {first second} {
+                set values [record $job $records energy $number $edge $row $column]
+                set energy [window_energy $job $state $pin $values $load 1]
+                dict lappend tables ${name}_supply [dict get $energy supply]
+                dict lappend tables ${name}_all [dict get $energy all]
+            }
+        }
+    }
+    return $tables
+}
+
+# Each input's supply energy by transition, rising and falling, as the mean over the states in
+# which the output stands still. Inputs with no such state have none.
+proc ufpac::char::collect_input_power {job records} {
+    variable settled_share
+    set vdd [dict get $job vdd]
+    set light [lindex [dict get $job index_2] 0]
+    set power {}
+    foreach pin [dict get $job inputs] pin_number [lsearch -all [dict get $job inputs] *] {
+        set states [quiet_states $job $pin]
+        if {$states eq ""} {
+            continue
+        }
+        set entry [dict create rise {} fall {} states $states]
+        foreach row [lsearch -all [dict get $job index_1] *] {
+            foreach edge {0 1} name {rise fall} {
+                set total 0.0
+                foreach state $states index [lsearch -all $states *] {
+                    set ids [list $pin_number $index $edge $row]
+                    set values [record $job $records quiet {*}$ids]
+                    lassign $values before after
+                    if {abs($before - $after) > $settled_share * $vdd
+                            || min(abs($before), abs($before - $vdd)) > $settled_share * $vdd} {
+                        error "[place_text $job quiet $ids]: the output moved from $before V to $after V"
+                    }
+                    set energy [window_energy $job $state $pin [lrange $values 2 end] $light 0]
+                    set total [expr {$total + [dict get $energy supply]}]
+                }
+                dict lappend entry $name [expr {$total / [llength $states]}]
+            }
+        }
+        dict set power $pin $entry
+    }
+    return $power
+}
+
+# Leakage of every input state in nW, from all sources and from the supplies alone.
+proc ufpac::char::collect_leakage {job records} {
+    set leakage {}
+    set states [assignments [dict get $job inputs]]
+    foreach state $states index [lsearch -all $states *] {
+        set all 0.0
+        set supply 0.0
+        foreach port [sources $job] current [record $job $records leakage $index] {
+            set power [expr {[source_level $job $state $port] * $current * 1e9}]
+            set all [expr {$all + $power}]
+            if {[dict exists $job supplies $port]} {
+                set supply [expr {$supply + $power}]
+            }
+        }
+        if {$all <= 0} {
+            error "[place_text $job leakage $index]: the sources deliver $all nW, which is no leakage"
+        }
+        lappend leakage [dict create state $state power $all supplies $supply]
+    }
+    return $leakage
+}
+
 # Rows by transition, columns by load.
 proc ufpac::char::shaped {job values} {
     set columns [llength [dict get $job index_2]]
@@ -342,8 +511,8 @@ proc ufpac::char::shaped {job values} {
     return $table
 }
 
-# The checked results: per arc its pre-scan, state and tables, the GDI histories, and per input
-# its capacitance.
+# The checked results: per arc its pre-scan, state, delay and energy tables, the GDI histories,
+# per input its capacitance and energy, and per input state its leakage.
 proc ufpac::char::collect {job records} {
     set arcs {}
     set history {}
@@ -359,31 +528,36 @@ proc ufpac::char::collect {job records} {
             lappend history $entry
             dict set pass_levels $number $pass
         }
+        set tables [dict merge $tables [collect_energy $job $records $number $arc $state]]
 
         if {$rising_output} {
-            set names {cell_rise first_delay cell_fall second_delay rise_transition first_slew fall_transition second_slew}
+            set names {cell_rise first_delay cell_fall second_delay rise_transition first_slew fall_transition second_slew
+                       rise_power first_supply fall_power second_supply all_source_rise first_all all_source_fall second_all}
         } else {
-            set names {cell_fall first_delay cell_rise second_delay fall_transition first_slew rise_transition second_slew}
+            set names {cell_fall first_delay cell_rise second_delay fall_transition first_slew rise_transition second_slew
+                       fall_power first_supply rise_power second_supply all_source_fall first_all all_source_rise second_all}
         }
         set entry [dict create related [dict get $arc related] pin [dict get $arc pin] sense [dict get $arc sense] \
             when [dict get $arc when] state $state]
-        foreach liberty_name {cell_rise cell_fall rise_transition fall_transition} {
+        foreach liberty_name {cell_rise cell_fall rise_transition fall_transition rise_power fall_power all_source_rise all_source_fall} {
             dict set entry $liberty_name [shaped $job [dict get $tables [dict get $names $liberty_name]]]
         }
         dict set entry prescan $scans
         lappend arcs $entry
     }
     return [dict create arcs $arcs history $history pass_levels $pass_levels \
-        capacitance [collect_capacitance $job $records]]
+        capacitance [collect_capacitance $job $records] input_power [collect_input_power $job $records] \
+        leakage [collect_leakage $job $records]]
 }
 
 # dict file
 
-proc ufpac::char::table_text {table} {
-    return "{[join [lmap row $table {string cat "{" [join [lmap value $row {plain $value 6}]] "}"}]]}"
+proc ufpac::char::table_text {table {digits 6}} {
+    return "{[join [lmap row $table {string cat "{" [join [lmap value $row {plain $value $digits}]] "}"}]]}"
 }
 
 proc ufpac::char::dict_text {job results cpu_seconds} {
+    variable dict_keys
     set lines [list "# Written by char/char.tcl from [dict get $job netlist_name] at corner [dict get $job corner]"]
     lappend lines "cell [dict get $job cell] corner [dict get $job corner] vdd [dict get $job vdd] temp [dict get $job temp]"
     lappend lines "index_1 {[join [lmap value [dict get $job index_1] {plain $value 10}]]}"
@@ -392,11 +566,25 @@ proc ufpac::char::dict_text {job results cpu_seconds} {
     dict for {pin values} [dict get $results capacitance] {
         lappend lines "    $pin {rise [plain [dict get $values rise] 8] fall [plain [dict get $values fall] 8] state {[dict get $values state]}}"
     }
-    lappend lines "\}" "arcs \{"
+    lappend lines "\}" "input_power \{"
+    dict for {pin values} [dict get $results input_power] {
+        set rise [lmap value [dict get $values rise] {plain $value 8}]
+        set fall [lmap value [dict get $values fall] {plain $value 8}]
+        lappend lines "    $pin {rise {$rise} fall {$fall} states {[dict get $values states]}}"
+    }
+    lappend lines "\}" "leakage \{"
+    foreach entry [dict get $results leakage] {
+        lappend lines "    {state {[dict get $entry state]} power [plain [dict get $entry power] 9] supplies [plain [dict get $entry supplies] 9]}"
+    }
+    set summary [leakage_summary [dict get $results leakage]]
+    lappend lines "\}" "cell_leakage_power [plain [dict get $summary mean] 9]" "arcs \{"
     foreach arc [dict get $results arcs] {
         lappend lines "    {related [dict get $arc related] pin [dict get $arc pin] sense [dict get $arc sense] when \"[dict get $arc when]\" state {[dict get $arc state]}"
         foreach name {cell_rise cell_fall rise_transition fall_transition} {
             lappend lines "     $name [table_text [dict get $arc $name]]"
+        }
+        foreach name {rise_power fall_power all_source_rise all_source_fall} {
+            lappend lines "     $name [table_text [dict get $arc $name] 8]"
         }
         set scans [lmap scan [dict get $arc prescan] {
             string cat "{state {" [dict get $scan state] "} delay " [plain [dict get $scan delay] 6] "}"
@@ -412,7 +600,7 @@ proc ufpac::char::dict_text {job results cpu_seconds} {
 
     # the file must read back as a dict with exactly its keys
     set body [join [lrange [split $text \n] 1 end] \n]
-    if {[catch {dict keys $body} keys] || $keys ne {cell corner vdd temp index_1 index_2 capacitance arcs history cpu_seconds}} {
+    if {[catch {dict keys $body} keys] || $keys ne $dict_keys} {
         error "the dict file for [dict get $job cell] does not read back as a dict"
     }
     return $text

@@ -11,8 +11,8 @@ Four cells are drawn (tgmux2_1, ptxor2_1, gdiand2_1 and ptxnor2_1). They pass si
 checks (drc, abutment, lvs, pex, lef, original) and its logic check in every CI run. Of the QA
 kit, the entry point ``ufpac.tcl`` with its reports, the ports, grid, wells, lvs, abut and lef
 commands, ``make access`` and the generator's six faults are built, and so are the
-characteriser and the Liberty's delay, slew and capacitance tables at tt and ss. The Liberty's
-energy and leakage, the fault matrix, the swing benches, the routed block and its study, the
+characteriser and the Liberty at tt and ss with its delay, slew, capacitance, energy and
+leakage. The fault matrix, the swing benches, the routed block and its study, the
 kit survey and the kit comparison are not built yet.
 
 The second review's cases, and the choice of gdiand2_1's circuit after the third, were simulated
@@ -122,7 +122,7 @@ the row template, the QA kit's commands, the widths and the budget.
        The four drawn cells at tt and ss take about 564 s of ngspice CPU time, 9.4 of the 45
        core-minutes. ``tests/char.test`` gives the pre-scan two side states of unequal delay in
        both orders. The kit counterparts' 3 by 3 runs come with the kit comparison.
-     - ``release:view:liberty``, ``release:study:kit_comparison``
+     - ``release:study:kit_comparison``
    * - R6. Six width targets were below what the circuits need. A lower bound on one device row
        (0.135 um from diffusion to each edge, 0.17 um contacts with 0.04 um enclosure and 0.05 um
        to the gate, 0.15 um poly, 0.27 um between strips, an Euler trail of each row's diffusion
@@ -258,10 +258,14 @@ S3 would have failed the arcs check, and the rows below give the rules that repl
        first written for this case broke that check's band on diffusion inputs (T2). The energy
        from all sources, held inputs included, is a datasheet and kit-comparison figure. It is
        measured the same way for the kit counterparts and checked by a second simulation.
-     - Not built yet. The Liberty has no internal power so far, so the arcs check has no energy
-       item to judge. The kit comparison carries the all-source figure and its
-       second-simulation check.
-     - ``release:view:liberty``, ``release:study:kit_comparison``, ``release:view:datasheets``
+     - The Liberty carries the supply figure, and signoff's arcs check passes its energy items
+       for the four drawn cells at tt and ss in each CI run. ``doc/characterisation.md`` gives
+       the all-source figure beside it for every arc of tgmux2_1 and ptxor2_1 (S rising with
+       A0 = 0 and A1 = 1 held: 9.13 fJ from the supplies and 29.97 fJ from all sources), and a
+       second simulation with windows four times longer agrees within 0.01 % (``make liberty``
+       stops beyond 10 %). The kit counterparts' all-source figures come with the kit
+       comparison.
+     - ``release:study:kit_comparison``, ``release:view:datasheets``
    * - S4. A GDI delay depends on the pass node's history, which the side-state scan does not
        vary. The case is smaller than stated. In a GDI mux at ss with S = 1, A1 falling after A1
        rose starts from 0.963 V and takes 108.2 ps to the restoring inverter's output. From a
@@ -342,10 +346,11 @@ faults.
      - Liberty carries the energy from the supplies, less leakage and the load's CV², as
        signoff defines it. The all-source energy of S3 is a datasheet and kit-comparison figure,
        measured the same way for the kit counterparts and checked by a second simulation.
-     - Not built yet. The Liberty has no internal power so far, so the arcs check has no energy
-       item to judge. The second-simulation check of one all-source figure comes with the kit
-       comparison.
-     - ``release:view:liberty``, ``release:study:kit_comparison``, ``release:view:datasheets``
+     - signoff's arcs check passes every energy item (18) of the four drawn cells at tt and ss
+       in each CI run, against the Liberty's supply figure. ``tests/char.test`` has a case in
+       which a held input changes the all-source figure by its charge times its level and
+       leaves the supply figure as it is.
+     - ``release:study:kit_comparison``, ``release:view:datasheets``
    * - T3. At the 2 ns sample the single-device GDI node misses the 0.2 V margin. A GDI AND
        schematic at ss (nfet 0.42, standard pfet 0.42, bodies on the rails, 0.42/0.42 hvt
        restoring inverter with a threshold of 0.719 V) reads 0.879 V 2 ns after A rises (margin

@@ -33,12 +33,23 @@ proc stand_in_job {cell inputs output function {gate ""}} {
         thresholds $thresholds folder [file join $out $cell] result [file join $out $cell.tcl]]
 }
 
+# An energy line's numbers: the moving input's energy, 1 fJ, then a charge for every source of
+# the deck (supplies, then inputs), in coulombs.
+proc stand_in_charges {job} {
+    set charges {VGND -5E-15 VNB 0 VPB 1E-16 VPWR 5E-15}
+    return [join [concat 1E-15 [lmap port [ufpac::char::sources $job] {
+        expr {[dict exists $charges $port] ? [dict get $charges $port] : "2E-16"}
+    }]]]
+}
+
 # The lines the deck would print for a job. delays gives each arc's pre-scan delay of every side
 # state in seconds, chosen the state the deck swept (else the slowest), histories each GDI arc's
-# full and degraded delay, and slower the history the deck swept (else the slower).
-proc stand_in_log {job delays {chosen {}} {histories {}} {slower {}}} {
+# full and degraded delay, and slower the history the deck swept (else the slower). Every energy
+# line carries stand_in_charges, and every leakage line the currents of leakages.
+proc stand_in_log {job delays {chosen {}} {histories {}} {slower {}} {leakages {}}} {
     set vdd [dict get $job vdd]
     set points {0 0 0 1 1 0 1 1}
+    set charges [stand_in_charges $job]
     set lines {}
     foreach arc [dict get $job arcs] number [lsearch -all [dict get $job arcs] *] {
         set levels [expr {[dict get $arc sense] eq "positive_unate" ? "0 $vdd 0" : "$vdd 0 $vdd"}]
@@ -57,6 +68,9 @@ proc stand_in_log {job delays {chosen {}} {histories {}} {slower {}}} {
         if {[dict get $job gdi_gate] eq ""} {
             foreach {row column} $points {
                 lappend lines "ufpac sweep $number $row $column 1E-10 9E-11 2E-11 1.5E-11 $levels"
+                foreach edge {0 1} {
+                    lappend lines "ufpac energy $number $edge $row $column $charges"
+                }
             }
             continue
         }
@@ -75,6 +89,16 @@ proc stand_in_log {job delays {chosen {}} {histories {}} {slower {}}} {
             foreach edge {0 1} {
                 set before [expr {$edge ? $vdd : 0}]
                 lappend lines "ufpac edge $number $edge $row $column 1E-10 2E-11 $before [expr {$vdd - $before}] $vdd"
+                lappend lines "ufpac energy $number $edge $row $column $charges"
+            }
+        }
+    }
+    foreach pin [dict get $job inputs] number [lsearch -all [dict get $job inputs] *] {
+        foreach state [ufpac::char::quiet_states $job $pin] index [lsearch -all [ufpac::char::quiet_states $job $pin] *] {
+            foreach edge {0 1} {
+                foreach row {0 1} {
+                    lappend lines "ufpac quiet $number $index $edge $row 0 0 $charges"
+                }
             }
         }
     }
@@ -84,6 +108,14 @@ proc stand_in_log {job delays {chosen {}} {histories {}} {slower {}}} {
             set charge [expr {(2 + $state) * 1e-15 * $vdd}]
             lappend lines "ufpac capacitance $number $state -$charge $charge"
         }
+    }
+    set states [ufpac::char::assignments [dict get $job inputs]]
+    foreach state $states index [lsearch -all $states *] {
+        set currents [lmap port [ufpac::char::sources $job] {expr {$port eq "VPWR" ? "5E-12" : 0}}]
+        if {[dict exists $leakages $index]} {
+            set currents [dict get $leakages $index]
+        }
+        lappend lines "ufpac leakage $index [join $currents]"
     }
     lappend lines "ufpac done"
     return [join $lines \n]\n
@@ -179,6 +211,74 @@ test history-faster-swept {a deck that swept the faster history fails} -body {
     results_of $gdi [stand_in_log $gdi {0 1E-10 1 1E-10} {} {0 {1E-10 1.2E-10} 1 {1.1E-10 1.1E-10}} {0 0}]
 } -returnCodes error -match glob -result "arc A to X when \"B\": the deck swept the faster history*"
 
+# energy
+test energy-held-input {the all-source figure counts a held input's charge at its level, and the supply figure does not} -body {
+    set with [stand_in_charges $mux]
+    set without [lreplace $with end-1 end-1 0]
+    set state {A1 1 S 0}
+    set counted [ufpac::char::window_energy $mux $state A0 $with 0.0005 1]
+    set left [ufpac::char::window_energy $mux $state A0 $without 0.0005 1]
+    list [format %.9g [expr {[dict get $counted all] - [dict get $left all]}]] [format %.9g [expr {2E-16 * 1.8 * 1e12}]] \
+        [expr {[dict get $counted supply] == [dict get $left supply]}]
+} -result {0.00036 0.00036 1}
+test energy-held-low {a held input at 0 adds nothing to either figure} -body {
+    set with [stand_in_charges $mux]
+    set without [lreplace $with end-1 end-1 0]
+    set counted [ufpac::char::window_energy $mux {A1 0 S 0} A0 $with 0.0005 1]
+    set left [ufpac::char::window_energy $mux {A1 0 S 0} A0 $without 0.0005 1]
+    expr {$counted eq $left}
+} -result 1
+test energy-load {both figures lose half the load's CV2 where the output switched, and nothing where it stood still} -body {
+    set charges [stand_in_charges $mux]
+    set switched [ufpac::char::window_energy $mux {A1 0 S 0} A0 $charges 0.17 1]
+    set still [ufpac::char::window_energy $mux {A1 0 S 0} A0 $charges 0.17 0]
+    list [format %.6g [expr {[dict get $still supply] - [dict get $switched supply]}]] \
+        [format %.6g [expr {[dict get $still all] - [dict get $switched all]}]] [format %.6g [expr {0.5 * 0.17 * 1.8 * 1.8}]]
+} -result {0.2754 0.2754 0.2754}
+test energy-parsed {the parsed run tables the supply figure as rise_power and fall_power, and the all-source figure apart} -body {
+    set results [results_of $mux [stand_in_log $mux {0 {1E-10 1.1E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]]
+    lmap name {rise_power fall_power all_source_rise all_source_fall} {
+        format %.6g [lindex [arc_field $results 0 $name] 0 0]
+    }
+} -result {0.00837 0.00837 0.00973 0.00973}
+test energy-input {an input's energy is the mean over the states in which the output stands still, and an XOR input has none} -body {
+    set results [results_of $mux [stand_in_log $mux {0 {1E-10 1E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]]
+    set xor [stand_in_job ptxor2_1 {A B} X "(A&!B) | (!A&B)"]
+    set xor_results [results_of $xor [stand_in_log $xor {0 1E-10 1 1E-10 2 1E-10 3 1E-10}]]
+    list [dict get $results input_power S states] [lmap value [dict get $results input_power S rise] {format %.6g $value}] \
+        [dict keys [dict get $xor_results input_power]]
+} -result {{{A0 0 A1 0} {A0 1 A1 1}} {0.00918 0.00918} {}}
+test energy-input-moved {an input run whose output moved fails} -body {
+    set text [stand_in_log $mux {0 {1E-10 1E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]
+    results_of $mux [string map {"ufpac quiet 2 1 0 1 0 0" "ufpac quiet 2 1 0 1 0 1.8"} $text]
+} -returnCodes error -result {energy of S, in A0=1 A1=1, input rising, transition 1.5 ns: the output moved from 0 V to 1.8 V}
+test energy-missing-supply {an energy line without a supply's charge fails, and names ngspice's missing vector} -body {
+    set text [stand_in_log $mux {0 {1E-10 1E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]
+    set line [lindex [regexp -inline -line {^ufpac energy 3 1 1 0 .*$} $text] 0]
+    set short "Error: measure  m_charge2_3  integ(TRIG) : no such vector as 'i(vvpwr)'\n[join [lreplace [split $line] end-3 end-3] " "]"
+    results_of $mux [string map [list $line $short] $text]
+} -returnCodes error -result {arc S to X when "A0&!A1", input falling, transition 1.5 ns, load 0.0005 pF: ngspice has no vector i(vvpwr)}
+
+# leakage
+test leakage-higher-second {of two states the second, with more leakage, is the highest, and the cell's figure is their mean} -body {
+    ufpac::char::leakage_summary {{state {A 0} power 0.002} {state {A 1} power 0.006}}
+} -result {worst 0.006 worst_state {A 1} mean 0.004}
+test leakage-higher-first {of two states the first, with more leakage, is the highest, and the cell's figure is their mean} -body {
+    ufpac::char::leakage_summary {{state {A 0} power 0.006} {state {A 1} power 0.002}}
+} -result {worst 0.006 worst_state {A 0} mean 0.004}
+test leakage-parsed {each state's leakage is the power of all sources at their levels, in nW, beside that of the supplies} -body {
+    set sources [ufpac::char::sources $gdi]
+    set currents [lmap port $sources {expr {$port eq "VPWR" ? "4E-12" : $port eq "B" ? "1E-12" : 0}}]
+    set results [results_of $gdi [stand_in_log $gdi {0 1E-10 1 1E-10} {} {0 {1E-10 1E-10} 1 {1E-10 1E-10}} {} [list 1 $currents 3 $currents]]]
+    lmap entry [dict get $results leakage] {
+        list [dict get $entry state] [format %.6g [dict get $entry power]] [format %.6g [dict get $entry supplies]]
+    }
+} -result {{{A 0 B 0} 0.009 0.009} {{A 0 B 1} 0.009 0.0072} {{A 1 B 0} 0.009 0.009} {{A 1 B 1} 0.009 0.0072}}
+test leakage-wrong-sign {a state whose sources deliver no power fails} -body {
+    set currents [lmap port [ufpac::char::sources $gdi] {expr {$port eq "VPWR" ? "-4E-12" : 0}}]
+    results_of $gdi [stand_in_log $gdi {0 1E-10 1 1E-10} {} {0 {1E-10 1E-10} 1 {1E-10 1E-10}} {} [list 2 $currents]]
+} -returnCodes error -result {leakage in A=1 B=0: the sources deliver -0.0072 nW, which is no leakage}
+
 # parsing
 test parse-tables {a clean stand-in run gives rows by transition and columns by load, in ns} -body {
     set results [results_of $mux [stand_in_log $mux {0 {1E-10 1E-10} 1 {1E-10 1E-10} 2 1E-10 3 1E-10}]]
@@ -257,8 +357,9 @@ test dict-file {the dict file names its generator and reads back with exactly it
     set lines [split [ufpac::char::dict_text $gdi $results 12.5] \n]
     set data [join [lrange $lines 1 end] \n]
     list [string match "# Written by char/char.tcl*" [lindex $lines 0]] [dict keys $data] [dict get $data cpu_seconds] \
-        [dict get [lindex [dict get $data arcs] 0] when]
-} -result {1 {cell corner vdd temp index_1 index_2 capacitance arcs history cpu_seconds} 12.5 B}
+        [dict get [lindex [dict get $data arcs] 0] when] [dict keys [lindex [dict get $data arcs] 0]] \
+        [dict get $data cell_leakage_power] [dict keys [dict get $data input_power]]
+} -result {1 {cell corner vdd temp index_1 index_2 capacitance input_power leakage cell_leakage_power arcs history cpu_seconds} 12.5 B {related pin sense when state cell_rise cell_fall rise_transition fall_transition rise_power fall_power all_source_rise all_source_fall prescan} 0.009 {A B}}
 
 # the one ngspice run
 test ngspice-never-crosses {a real run whose output never crosses half its swing fails, and names the arc and point} -body {
@@ -270,5 +371,19 @@ test ngspice-never-crosses {a real run whose output never crosses half its swing
     lassign [ufpac::char::run_deck $folder] log cpu
     ufpac::char::parse_log $job $log
 } -returnCodes error -match glob -result "arc A to X when \"\", transition 0.01 ns, load 0.0005 pF: a measure never crossed its threshold (m_delay1, m_slew1, m_delay2, m_slew2 failed in ngspice)"
+
+test ngspice-missing-supply {a real run whose deck has no current vector for VPWR fails, and names the vector} -body {
+    set job [stand_in_job follows A X "A"]
+    dict set job netlist [file join $cases follows.spice]
+    set folder [dict get $job folder]
+    file mkdir $folder
+    set deck [ufpac::char::deck_text $job]
+    if {![regsub -line {^vvpwr vpwr 0 } $deck {vrenamed vpwr 0 } deck]} {
+        error "the deck has no VPWR source to rename"
+    }
+    ufpac::char::write_file [file join $folder deck.sp] $deck
+    lassign [ufpac::char::run_deck $folder] log cpu
+    ufpac::char::parse_log $job $log
+} -returnCodes error -result {arc A to X when "", input rising, transition 0.01 ns, load 0.0005 pF: ngspice has no vector i(vvpwr)}
 
 cleanupTests

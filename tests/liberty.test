@@ -139,11 +139,11 @@ test liberty-area {area is the LEF's SIZE} -body {
 
 test liberty-capacitance {capacitance is the larger of rise and fall, whichever it is} -body {
     lmap pin {A0 A1} {
-        regsub -all {\s+} [group_after [group_after $lib_text {cell ("tgmux2_1")}] "pin (\"$pin\")"] " "
+        regexp -all -inline {(?:rise_|fall_)?capacitance : [^;]*;} [group_after [group_after $lib_text {cell ("tgmux2_1")}] "pin (\"$pin\")"]
     }
 } -result [list \
-    {{ direction : "input"; capacitance : 0.002100000000; rise_capacitance : 0.002100000000; fall_capacitance : 0.001900000000; related_power_pin : "VPWR"; related_ground_pin : "VGND"; }} \
-    {{ direction : "input"; capacitance : 0.002200000000; rise_capacitance : 0.002000000000; fall_capacitance : 0.002200000000; related_power_pin : "VPWR"; related_ground_pin : "VGND"; }}]
+    {{capacitance : 0.002100000000;} {rise_capacitance : 0.002100000000;} {fall_capacitance : 0.001900000000;}} \
+    {{capacitance : 0.002200000000;} {rise_capacitance : 0.002000000000;} {fall_capacitance : 0.002200000000;}}]
 
 test liberty-pg-pins {each cell has the kit's four pg_pins} -body {
     set cell [group_after $lib_text {cell ("gdiand2_1")}]
@@ -152,15 +152,17 @@ test liberty-pg-pins {each cell has the kit's four pg_pins} -body {
     }
 } -result {{{pg_type : "primary_ground"}} {{pg_type : "pwell"}} {{pg_type : "nwell"}} {{pg_type : "primary_power"}}}
 
-test liberty-output {the output pin has the function of cells/library.tcl and one timing group an arc} -body {
+test liberty-output {the output pin has the function of cells/library.tcl, and one internal_power and one timing group an arc} -body {
     set pin [group_after [group_after $lib_text {cell ("tgmux2_1")}] {pin ("X")}]
-    list [regexp -inline {function : "[^"]*";} $pin] [regexp -all {timing \(\)} $pin] \
-        [regexp -all -inline {related_pin : "\w+";} $pin]
-} -result {{{function : "(A0&!S) | (A1&S)";}} 4 {{related_pin : "A0";} {related_pin : "A1";} {related_pin : "S";} {related_pin : "S";}}}
+    list [regexp -inline {function : "[^"]*";} $pin] [regexp -all {internal_power \(\)} $pin] [regexp -all {timing \(\)} $pin] \
+        [lmap {- name} [regexp -all -inline {related_pin : "(\w+)";} $pin] {set name}]
+} -result {{{function : "(A0&!S) | (A1&S)";}} 4 4 {A0 A1 S S A0 A1 S S}}
 
 test liberty-when {an arc with a when has it and its sdf_cond, and one without has neither} -body {
     set mux [group_after $lib_text {cell ("tgmux2_1")}]
     set and [group_after $lib_text {cell ("gdiand2_1")}]
+    set mux [string range $mux [string first "timing ()" $mux] end]
+    set and [string range $and [string first "timing ()" $and] end]
     list [regexp -all -inline {(?:when|sdf_cond|timing_sense) : "[^"]*";} $mux] [regexp -all {when|sdf_cond} $and]
 } -result [list [list \
     {timing_sense : "positive_unate";} {when : "!S";} {sdf_cond : "S==1'b0";} \
@@ -188,6 +190,46 @@ test liberty-tables {every table of the last tgmux2_1 arc holds the dict's rows 
     }
     set wrong
 } -result {}
+
+test liberty-leakage {every input state has its leakage_power and when, and the cell its mean} -body {
+    set cell [group_after $lib_text {cell ("tgmux2_1")}]
+    list [lmap {- value when} [regexp -all -inline {leakage_power \(\) \{\s*value : (\S+);\s*when : "([^"]*)";\s*\}} $cell] {
+        list $when $value
+    }] [regexp -inline {cell_leakage_power : \S+;} $cell]
+} -result {{{!A0&!A1&!S 0.003100000000} {!A0&!A1&S 0.004000000000} {!A0&A1&!S 0.004900000000} {!A0&A1&S 0.005800000000} {A0&!A1&!S 0.006700000000} {A0&!A1&S 0.007600000000} {A0&A1&!S 0.008500000000} {A0&A1&S 0.009400000000}} {{cell_leakage_power : 0.006250000000;}}}
+
+test liberty-power-templates {the power templates are over the input transition, and the output's also over the load} -body {
+    list [regsub -all {\s+} [group_after $lib_text {power_lut_template ("power_outputs_3_3")}] " "] \
+        [regsub -all {\s+} [group_after $lib_text {power_lut_template ("power_inputs_3")}] " "]
+} -result {{{ variable_1 : "input_transition_time"; variable_2 : "total_output_net_capacitance"; index_1 ("1, 2, 3"); index_2 ("1, 2, 3"); }} {{ variable_1 : "input_transition_time"; index_1 ("1, 2, 3"); }}}
+
+test liberty-input-power {an input with energy of its own has it over its transitions, and one without has no internal_power} -body {
+    set cell [group_after $lib_text {cell ("tgmux2_1")}]
+    set power [group_after [group_after $cell {pin ("S")}] "internal_power ()"]
+    list [table_rows [group_after $power {rise_power ("power_inputs_3")}]] [table_rows [group_after $power {fall_power ("power_inputs_3")}]] \
+        [string match {*index_1 ("0.01000000000, 0.06000000000, 0.4000000000");*} $power] \
+        [string first internal_power [group_after $cell {pin ("A1")}]]
+} -result {{{-0.0006 -0.0007 -0.0009}} {{0.0101 0.0098 0.0096}} 1 -1}
+
+test liberty-output-power {each arc's internal_power has its related pin, its when and the dict's supply energy, and no all-source figure} -body {
+    set rest [group_after [group_after $lib_text {cell ("tgmux2_1")}] {pin ("X")}]
+    set wrong {}
+    foreach arc [dict get [read_dict [file join $cases tt tgmux2_1.tcl]] arcs] {
+        set at [string first "internal_power ()" $rest]
+        set power [group_after $rest "internal_power ()"]
+        set rest [string range $rest [expr {$at + [string length $power]}] end]
+        if {![string match "*related_pin : \"[dict get $arc related]\";*when : \"[dict get $arc when]\";*" $power]} {
+            lappend wrong "[dict get $arc related] when [dict get $arc when]: $power"
+        }
+        foreach kind {rise_power fall_power} {
+            set wanted [lmap row [dict get $arc $kind] {lmap value $row {expr {double($value)}}}]
+            if {[table_rows [group_after $power "$kind (\"power_outputs_3_3\")"]] ne $wanted} {
+                lappend wrong "[dict get $arc related] when [dict get $arc when] $kind"
+            }
+        }
+    }
+    list $wrong [regexp -all {all_source} $lib_text]
+} -result {{} 0}
 
 test liberty-opensta {OpenSTA reads the stand-in Liberty with no warning} -body {
     set script [write_text [file join $out sta.tcl] "read_liberty $lib\nputs \"cells \[llength \[get_lib_cells */*\]\]\"\nexit\n"]
@@ -229,6 +271,44 @@ test liberty-garbled-number {a value that is no decimal number stops the writer}
     write_text [file join $folder gdiand2_1.tcl] "# hex capacitance\n$data\n"
     writer liberty.tcl [list tt -from $folder -to $folder -cells gdiand2_1]
 } -result {1 {liberty.tcl: gdiand2_1.tcl rise capacitance of B is "0x19", not a number}}
+
+test liberty-leakage-missing-state {a dict file short of one input state's leakage stops the writer} -body {
+    set data [read_dict [file join $cases tt gdiand2_1.tcl]]
+    dict set data leakage [lrange [dict get $data leakage] 0 end-1]
+    set folder [file join $out leakage_missing]
+    file mkdir $folder
+    write_text [file join $folder gdiand2_1.tcl] "# three states\n$data\n"
+    writer liberty.tcl [list tt -from $folder -to $folder -cells gdiand2_1]
+} -result {1 {liberty.tcl: gdiand2_1.tcl leakage has 3 states, and gdiand2_1 has 4}}
+
+test liberty-leakage-twice {a dict file with one state's leakage twice stops the writer} -body {
+    set data [read_dict [file join $cases tt gdiand2_1.tcl]]
+    set leakage [dict get $data leakage]
+    dict set data leakage [lreplace $leakage end end [lindex $leakage 0]]
+    set folder [file join $out leakage_twice]
+    file mkdir $folder
+    write_text [file join $folder gdiand2_1.tcl] "# a state twice\n$data\n"
+    writer liberty.tcl [list tt -from $folder -to $folder -cells gdiand2_1]
+} -result {1 {liberty.tcl: gdiand2_1.tcl leakage lists state {A 0 B 0} twice}}
+
+test liberty-missing-power {an arc without fall_power stops the writer} -body {
+    set data [read_dict [file join $cases tt gdiand2_1.tcl]]
+    set arc [dict remove [lindex [dict get $data arcs] 0] fall_power]
+    dict set data arcs [lreplace [dict get $data arcs] 0 0 $arc]
+    set folder [file join $out missing_power]
+    file mkdir $folder
+    write_text [file join $folder gdiand2_1.tcl] "# no fall_power\n$data\n"
+    writer liberty.tcl [list tt -from $folder -to $folder -cells gdiand2_1]
+} -result {1 {liberty.tcl: gdiand2_1.tcl arc has no key fall_power}}
+
+test liberty-short-input-power {an input's energy short of a transition stops the writer} -body {
+    set data [read_dict [file join $cases tt gdiand2_1.tcl]]
+    dict set data input_power A rise {0.0012 0.0012}
+    set folder [file join $out short_input_power]
+    file mkdir $folder
+    write_text [file join $folder gdiand2_1.tcl] "# short input energy\n$data\n"
+    writer liberty.tcl [list tt -from $folder -to $folder -cells gdiand2_1]
+} -result {1 {liberty.tcl: gdiand2_1.tcl input_power rise of A must have 3 values, one for each entry of index_1}}
 
 test liberty-wrong-corner {a dict file of another corner stops the writer} -body {
     writer liberty.tcl [list ss -from [file join $cases tt] -to [file join $out wrong_corner] -cells gdiand2_1]

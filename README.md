@@ -26,14 +26,14 @@ Both commands run from the repository's root on a machine with the tools below.
 
 ## Characterisation
 
-The Liberty in `liberty/` comes from our own ngspice runs on the netlists that `signoff extract` writes, the same ones signoff's arcs check simulates again. `char/char.tcl CELL CORNER` writes one deck for a cell and corner that sweeps every arc over 7 by 7 tables in one ngspice session on one thread, with every input an ideal source and a straight input ramp. The tables take the kit counterpart's own transitions and loads at that corner from the kit's Liberty, and its thresholds (50 % for delay, 20 % and 80 % for slew). A pre-scan at the four corner points of each table picks the slowest side state, and only that state is swept. XOR and XNOR arcs, and the select of tgmux2_1, are split by `when` into their unate halves. gdiand2_1's arcs are also run from both starting levels of its pass node M, and the report says whether the two agree. Pin capacitance is charge over swing in the state that gives the largest value.
+The Liberty in `liberty/` comes from our own ngspice runs on the netlists that `signoff extract` writes, the same ones signoff's arcs check simulates again. `char/char.tcl CELL CORNER` writes one deck for a cell and corner that sweeps every arc over 7 by 7 tables in one ngspice session on one thread, with every input an ideal source and a straight input ramp. The tables take the kit counterpart's own transitions and loads at that corner from the kit's Liberty, and its thresholds (50 % for delay, 20 % and 80 % for slew). A pre-scan at the four corner points of each table picks the slowest side state, and only that state is swept. XOR and XNOR arcs, and the select of tgmux2_1, are split by `when` into their unate halves. gdiand2_1's arcs are also run from both starting levels of its pass node M, and the report says whether the two agree. Pin capacitance is charge over swing in the state that gives the largest value. The same transients give each arc's internal energy, the energy from VPWR and VPB less half the load's CV² at each output edge, so that a rise plus a fall is the supply energy less CV² as signoff's arcs check takes it. An input that can move while the output stands still has its own internal power. Leakage is the power of a DC operating point in every input state, and the cell's leakage is their mean.
 
     make extract   # signoff extract of the drawn cells into build/extracted/
     make char      # every cell at tt and ss, two at a time (JOBS=2), into build/char/
-    make liberty   # build/liberty/ufpac__tt_025C_1v80.lib and ufpac__ss_100C_1v60.lib, and build/verilog/
-    make views     # copies both into liberty/ and verilog/, which are committed
+    make liberty   # build/liberty/ufpac__tt_025C_1v80.lib and ufpac__ss_100C_1v60.lib, build/verilog/ and build/doc/
+    make views     # copies them into liberty/, verilog/ and doc/, which are committed
 
-`char/liberty.tcl` writes each corner's Liberty with a header like the kit's, and `char/verilog.tcl` writes each cell's Verilog model from the tt Liberty, with a `specify` block whose delays are the table entries nearest 0.05 ns and 4 fF. signoff's `[[rebuilt]]` items compare the committed files with the ones `make test` has just built. The Liberty has no internal power or leakage yet.
+`char/liberty.tcl` writes each corner's Liberty with a header like the kit's, and `char/verilog.tcl` writes each cell's Verilog model from the tt Liberty, with a `specify` block whose delays are the table entries nearest 0.05 ns and 4 fF. signoff's `[[rebuilt]]` items compare the committed Liberty and Verilog with the ones `make test` has just built. `char/document.tcl` writes `doc/characterisation.md`, which explains the energy figures and gives the energy from every source, held inputs included, beside the supply figure for tgmux2_1 and ptxor2_1. It runs a second simulation of one arc and one leakage state (`doc/review/t2_second_simulation.sp`) and stops when a figure differs from the characteriser's by more than 10 %, so `make liberty` fails then.
 
 ## QA kit
 
