@@ -249,7 +249,12 @@ test liberty-missing-file {a cell without its dict file stops the writer, and no
 } -result [list 1 "liberty.tcl: ptxor2_1 has no dict file [file join $cases tt ptxor2_1.tcl]" 0]
 
 test liberty-missing-key {a dict file without index_2 stops the writer} -body {
-    writer liberty.tcl [list tt -from [file join $cases missing_key] -to [file join $out missing_key] -cells gdiand2_1]
+    set data [read_dict [file join $cases tt gdiand2_1.tcl]]
+    dict unset data index_2
+    set folder [file join $out missing_key]
+    file mkdir $folder
+    write_text [file join $folder gdiand2_1.tcl] "# no index_2\n$data\n"
+    writer liberty.tcl [list tt -from $folder -to $folder -cells gdiand2_1]
 } -result {1 {liberty.tcl: gdiand2_1.tcl has no key index_2}}
 
 test liberty-short-row {a table row short of a load stops the writer} -body {
