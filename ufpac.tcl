@@ -19,6 +19,7 @@ namespace eval qa {
 }
 
 # Each file in ufpac/ but the report writer is one command of that name.
+source [file join $qa::root cells subckt.tcl]
 source [file join $qa::root ufpac report.tcl]
 foreach path [lsort [glob -directory [file join $qa::root ufpac] *.tcl]] {
     if {[file tail $path] ne "report.tcl"} {
@@ -556,45 +557,10 @@ proc qa::schematic_of {name schematics} {
 
 # The pins of subcircuit name in a SPICE or CDL file, or nothing when the file has none.
 proc qa::subckt_pins {path name} {
-    if {![file isfile $path] || [catch {open $path} handle]} {
+    if {![file isfile $path]} {
         error "cannot read the schematic $path"
     }
-    set text [read $handle]
-    close $handle
-
-    # continuation lines join the line above
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string index [string trimleft $line] 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range [string trimleft $line] 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] ne ".subckt"} {
-            continue
-        }
-        if {[llength $words] < 2 || ![regexp {^[A-Za-z0-9_$.]+$} [lindex $words 1]]} {
-            error "garbled .subckt line in $path: $line"
-        }
-        if {[lindex $words 1] ne $name} {
-            continue
-        }
-        set pins {}
-        foreach word [lrange $words 2 end] {
-            if {[string match *=* $word]} {
-                break
-            }
-            lappend pins $word
-        }
-        if {[llength $pins] == 0} {
-            error "the .subckt line of $name in $path has no pins"
-        }
-        return $pins
-    }
-    return {}
+    return [ufpac::subckt_ports $path $name]
 }
 
 # GDS

@@ -4,6 +4,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] cells library.tcl]
+source [file join [file dirname $here] cells subckt.tcl]
 foreach part {facts arcs deck results} {
     source [file join $here $part.tcl]
 }

@@ -79,27 +79,16 @@ proc ufpac::char::kit_liberty_name {corner} {
 
 # netlist
 
-# The ports of CELL in the order of its .subckt line, with continuation lines joined.
+# The ports of CELL in the order of its .subckt line.
 proc ufpac::char::netlist_ports {path cell} {
     if {![file readable $path]} {
         error "no netlist $path for $cell; run signoff extract signoff/ufpac.toml $cell first"
     }
-    set text [regsub -all {\n\+} [read_text $path] " "]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
-            set ports [lrange $words 2 end]
-            set ports [lmap port $ports {
-                if {[string first = $port] >= 0} break
-                set port
-            }]
-            if {[llength $ports] == 0} {
-                error "the .subckt line of $cell in $path has no ports"
-            }
-            return $ports
-        }
+    set ports [ufpac::subckt_ports $path $cell]
+    if {[llength $ports] == 0} {
+        error "$path has no .subckt line for $cell"
     }
-    error "$path has no .subckt line for $cell"
+    return $ports
 }
 
 # Liberty
