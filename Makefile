@@ -13,7 +13,7 @@ define timed
 	@TIMEFORMAT=$$'stage $(1): wall %R s, cpu %U s user + %S s system'; time ( $(2) )
 endef
 
-.PHONY: all lib lef unit ports grid wells lvs abut lef-check access extract char liberty views test signoff clean
+.PHONY: all lib lef unit ports grid wells lvs abut lef-check access extract char liberty views benches swing test signoff clean
 
 all: lef
 	$(MAKE) signoff
@@ -62,6 +62,15 @@ views:
 	cp build/verilog/*.v verilog/
 	cp build/doc/characterisation.md doc/
 
+# the swing benches and their signoff rows, from cells/library.tcl and the schematics, into
+# build/benches, and the committed copies from the last build
+benches:
+	$(call timed,swing benches,tclsh benches/generate.tcl build/benches)
+
+swing: benches
+	cp build/benches/swing_*.sp benches/
+	cp build/benches/swing.toml signoff/
+
 # the QA kit over the drawn cells; Magic's own messages are left out of the console
 ports grid wells lvs abut:
 	$(call timed,ufpac $@,set -o pipefail; $(MAGIC) ufpac.tcl $@ $(CELLS:%=lib/%) $(if $(filter ports lvs,$@),$(CELLS:%=spice/%.spice)) </dev/null 2>&1 \
@@ -94,6 +103,7 @@ test:
 	$(MAKE) extract
 	$(MAKE) char
 	$(MAKE) liberty
+	$(MAKE) benches
 	$(MAKE) signoff
 
 clean:

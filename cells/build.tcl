@@ -19,6 +19,16 @@ proc ufpac::build_cell {root magdir lefdir name} {
             error "pass node $node of cells/library.tcl has no label in the layout"
         }
     }
+
+    # the benches probe each restoring inverter's output by its label
+    if {[dict exists $info swing]} {
+        dict for {node stated} [dict get $info swing] {
+            set restores [dict get $stated restores]
+            if {$restores ni [dict get $info ports] && ![dict exists $nodes $restores]} {
+                error "node $restores, which restores pass node $node, has no label in the layout"
+            }
+        }
+    }
     cell_end [dict get $info ports] [dict get $info directions] [file join $magdir $name]
     write_lef $name $lefdir
 }

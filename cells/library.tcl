@@ -8,6 +8,7 @@ namespace eval ufpac {
             ports {A0 A1 S VGND VNB VPB VPWR X}
             directions {A0 input A1 input S input X output}
             pass_nodes {M}
+            swing {M {logic "(A0&!S) | (A1&S)" restores MB low 0.05 high 1.55}}
             kit sky130_fd_sc_hd__mux2_1
             kit_sites 9
             row_bound 8
@@ -20,6 +21,7 @@ namespace eval ufpac {
             ports {A B VGND VNB VPB VPWR X}
             directions {A input B input X output}
             pass_nodes {M}
+            swing {M {logic "(!A&!B) | (A&B)" restores X low 0.05 high 1.55}}
             kit sky130_fd_sc_hd__xor2_1
             kit_sites 7
             row_bound 7
@@ -32,6 +34,7 @@ namespace eval ufpac {
             ports {A B VGND VNB VPB VPWR X}
             directions {A input B input X output}
             pass_nodes {M}
+            swing {M {logic "!(A&B)" restores X low 0.05 high 1.55}}
             kit sky130_fd_sc_hd__and2_1
             kit_sites 5
             row_bound 5
@@ -44,6 +47,7 @@ namespace eval ufpac {
             ports {A B VGND VNB VPB VPWR Y}
             directions {A input B input Y output}
             pass_nodes {M}
+            swing {M {logic "(A&!B) | (!A&B)" restores Y low 0.05 high 1.55}}
             kit sky130_fd_sc_hd__xnor2_1
             kit_sites 7
             row_bound 7

@@ -83,6 +83,7 @@ ufpac::paint li 2.475 1.495 2.675 1.70
 ufpac::paint li 2.675 1.075 3.105 1.245
 ufpac::polycon 3.19 1.16
 ufpac::paint poly 3.115 1.015 3.265 1.355
+ufpac::node MB 2.59 1.16
 
 # X
 ufpac::licon1 3.40 0.58

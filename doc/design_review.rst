@@ -11,9 +11,9 @@ Four cells are drawn (tgmux2_1, ptxor2_1, gdiand2_1 and ptxnor2_1). They pass si
 checks (drc, abutment, lvs, pex, lef, original) and its logic check in every CI run. Of the QA
 kit, the entry point ``ufpac.tcl`` with its reports, the ports, grid, wells, lvs, abut and lef
 commands, ``make access`` and the generator's six faults are built, and so are the
-characteriser and the Liberty at tt and ss with its delay, slew, capacitance, energy and
-leakage. The fault matrix, the swing benches, the routed block and its study, the
-kit survey and the kit comparison are not built yet.
+characteriser, the Liberty at tt and ss with its delay, slew, capacitance, energy and
+leakage, and the swing benches of the four cells with their spec rows. The fault matrix, the
+routed block and its study, the kit survey and the kit comparison are not built yet.
 
 The second review's cases, and the choice of gdiand2_1's circuit after the third, were simulated
 with short ngspice decks in ``doc/review/``. Each deck runs from the repository's root as
@@ -89,7 +89,7 @@ the row template, the QA kit's commands, the widths and the budget.
        moved edge also leaves the leftmost PMOS strip (from x = 0.135 um) partly outside the
        well, so drc and lvs fail the fault too. The fault matrix carries the fault over all
        cells.
-     - ``release:study:fault_matrix``, ``ufpac:spec:*``
+     - ``release:study:fault_matrix``, ``ufpac:spec:fault_catch``
    * - R4. A single hvt pass PMOS cannot meet the swing rule at ss. In gdiand2_1 with A = 0 the
        PMOS passes a low. At ss (1.60 V, 100 C) pfet_01v8_hvt gives a low of 0.629 V and
        nfet_01v8 a high of 1.018 V. That span of 0.389 V cannot clear the restoring inverter's
@@ -103,9 +103,14 @@ the row template, the QA kit's commands, the widths and the budget.
        needs no hvtp cut.
      - The runs ``t3_gdiand2_ss.sp`` and ``t3_gdiand2_tt.sp`` repeat the case on the plan's GDI
        AND with a standard pass PMOS. At ss its highest low is 0.653 V 2 ns after 11 to 00,
-       0.067 V under the 0.719 V threshold. The swing benches' rows at tt and ss on each GDI
-       node, and the hand check of one node, are not built yet.
-     - ``ufpac:spec:*``, ``release:study:swing_hand_check``, ``release:cell:gdior2_1``,
+       0.067 V under the 0.719 V threshold. gdiand2_1's swing bench holds its node M to its
+       stated swing and both margins at tt and ss in each CI run. No node of the four
+       drawn cells is passed by one device, so the hand check was made on a single-device deck
+       (``doc/swing_check.sp``, 0.871 V high and 0.835 V low at ss, 2 ns after the step). VDD
+       less the threshold with body effect gives 0.691 V and 0.935 V, 20.6 % and 12.0 % off,
+       outside the 10 % the check asks for, because subthreshold current carries each node past
+       its threshold level within 0.5 ns (``doc/swing_check.md``).
+     - ``release:study:swing_hand_check``, ``release:cell:gdior2_1``,
        ``release:cell:gdimux2_1``
    * - R5. Characterisation would cost about 107 minutes on 2 cores. A delay must be that of the
        slowest side state, and the library has 101 side states and the kit counterparts 91
@@ -152,9 +157,9 @@ the row template, the QA kit's commands, the widths and the budget.
        back from the ``.mag``. ports writes ``CELL.order`` and compares it with the CDL's
        ``.subckt`` line on the four drawn cells in each CI run (``make ports``), and
        ``tests/ufpac.test`` has a case whose schematic lists the ports in another order, which
-       fails. The bench-generator test with a permuted ``.subckt`` line comes with the swing
-       benches.
-     - ``ufpac:spec:*``
+       fails. ``tests/swing.test`` generates gdiand2_1's swing bench from a ``.subckt`` line in
+       another order and checks that the deck is wired by name.
+     - none
    * - R8. The kit survey and the fault matrix overran their budgets. Each one-cell ``signoff``
        start costs 2 to 3 s before any check. lef over 437 kit cells took 7.9 to 11 minutes on
        2 cores against a 5-minute stage, and the matrix running six commands on 60 copies took
@@ -223,9 +228,12 @@ S3 would have failed the arcs check, and the rows below give the rules that repl
        change. It does not read an operating point. 2 ns is more than ten times the slowest
        delay we expect at ss, and a node that is still moving then fails its row.
      - The runs that chose gdiand2_1's circuit (``t3_gdiand2_ss.sp`` and ``t3_gdiand2_tt.sp``)
-       sample this way, through all 12 ordered pairs. The swing benches, and the generator test
-       that a two-input cell gets all 12 ordered pairs, are not built yet.
-     - ``ufpac:spec:*``, ``release:cell:gdior2_1``, ``release:cell:gdimux2_1``
+       sample this way, through all 12 ordered pairs. ``benches/generate.tcl`` writes each
+       drawn cell's swing bench the same way, and signoff's spec rows hold every pass node to
+       its stated swing at tt and ss in each CI run. ``tests/swing.test`` checks that a
+       two-input cell gets all 12 ordered pairs and a three-input cell all 56. gdior2_1 and
+       gdimux2_1, where the case bites, are not drawn yet.
+     - ``release:cell:gdior2_1``, ``release:cell:gdimux2_1``
    * - S2. Diffusion inputs driven by real cells are slower than an ideal-source table. The case
        holds. In tgmux2_1 at tt (A0 = 0, A1 = 1, S rising in 50 ps, 5 fF on X) S to X takes
        133.8 ps with ideal sources and 147.4 ps with A0 and A1 each driven by a kit
@@ -244,8 +252,7 @@ S3 would have failed the arcs check, and the rows below give the rules that repl
      - The characteriser drives every input with an ideal source, and signoff's arcs check
        passes every delay, slew and capacitance item of the four drawn cells at tt and ss in
        each CI run. The routed block's study carries the spec row.
-     - ``ufpac:routed:*``, ``release:study:sta_against_spice``, ``ufpac:spec:*``,
-       ``release:view:datasheets``
+     - ``ufpac:routed:*``, ``release:study:sta_against_spice``, ``release:view:datasheets``
    * - S3. Energy from the supplies misses what a pass cell draws through its held inputs. The
        case holds. In tgmux2_1 at tt with A0 = 0 and A1 = 1 held, one select cycle takes
        32.9 fJ from VPWR and 8.5 fJ from A1's source, 21 % of the total, and the pass node
@@ -295,9 +302,12 @@ S3 would have failed the arcs check, and the rows below give the rules that repl
        extracted netlist in the same session. Spec rows hold threshold minus highest low, and
        lowest high minus threshold, to at least 0.2 V at ss, and report both at tt.
      - The runs ``t3_gdiand2_ss.sp`` and ``t3_gdiand2_tt.sp`` measure each candidate's restoring
-       inverter threshold in the same session as its levels. The margin rows on each pass node at
-       tt and ss come with the swing benches.
-     - ``ufpac:spec:*``
+       inverter threshold in the same session as its levels. Each swing bench measures the
+       threshold on a second copy of the extracted cell whose pass node is held by a swept
+       source, and signoff's spec rows hold both margins of every pass node to 0.2 V at tt and
+       ss in each CI run. The smallest margin of the four drawn cells is 0.727 V (ptxor2_1 and
+       ptxnor2_1, low side, at ss).
+     - none
 
 Third review
 ------------
@@ -376,9 +386,9 @@ faults.
        them the plan's circuit with keepers of L 1 um and 4 um, and the kit's and2_1. They drive
        every ordered pair of input vectors, sample the pass node 2 ns after each change and
        measure each restoring inverter's threshold. ``doc/cells/gdiand2_1.md`` gives the
-       figures. The swing and margin rows of each GDI node come with the swing benches.
-     - ``ufpac:spec:*``, ``ufpac:goals:*``, ``release:cell:gdior2_1``,
-       ``release:cell:gdimux2_1``
+       figures. gdiand2_1's swing bench on the extracted netlist gives margins of 0.733 V and
+       0.867 V at ss, and its rows pass in each CI run.
+     - ``ufpac:goals:*``, ``release:cell:gdior2_1``, ``release:cell:gdimux2_1``
    * - T4. A rule that each layout cut is in the LEF failed each LEF that Magic writes.
        tgmux2_1's layout has 32 mcon tiles and its Magic-written LEF has none, while signoff's
        lef check passes it. 22 of the kit's 437 cells also have layout cuts that the flow's

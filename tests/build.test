@@ -172,4 +172,14 @@ test build-missing-pass-node {a pass node without its label stops the build} -se
         [expr {[library_state] eq $before}]
 } -result {1 1 1}
 
+test build-missing-restoring-label {a restoring net without its label stops the build} -setup {
+    exec patch -d $copy -p1 -R -i [file join $here faults missing_pass_node.patch]
+    exec patch -d $copy -p1 -i [file join $here faults missing_restoring_label.patch]
+} -body {
+    lassign [make_in_copy lib] status output
+    list [expr {$status != 0}] \
+        [string match "*ERROR building tgmux2_1: node MB, which restores pass node M, has no label in the layout*" $output] \
+        [expr {[library_state] eq $before}]
+} -result {1 1 1}
+
 cleanupTests

@@ -18,11 +18,11 @@ Transmission gates and pass devices give the muxes and XORs fewer devices than t
 Both commands run from the repository's root on a machine with the tools below.
 
     make          # build every drawn cell from its script, write its LEF, run signoff
-    make test     # the tests that CI runs: unit tests, a fresh build, the QA kit and make access on it, characterisation, then signoff
+    make test     # the tests that CI runs: unit tests, a fresh build, the QA kit and make access on it, characterisation, the swing benches, then signoff
 
 `make` builds the layouts into `lib/` (not committed), writes each LEF into `lef/` (Magic's `lef write` with the layout's mcon cuts added under OBS, as the flow's merged kit LEF lists them, and a first line naming `cells/build.tcl`) and then runs `signoff run signoff/ufpac.toml`. The LEF files are committed, so `git diff lef/` after `make` shows a stale copy. A cell script that fails stops the build with Magic's error, and `lib/` keeps the last complete set of layouts.
 
-`make test` runs the tcltest suites in `tests/` (plain tclsh, and Magic for the layout suite), builds the cells afresh with their LEF in `build/lef/`, runs every command of the QA kit on them and `make access`, characterises them into `build/liberty/` and `build/verilog/`, and runs `signoff run signoff/ufpac.toml` whole, which compares the committed LEF with the fresh one. It fails when any of these fails.
+`make test` runs the tcltest suites in `tests/` (plain tclsh, and Magic for the layout suite), builds the cells afresh with their LEF in `build/lef/`, runs every command of the QA kit on them and `make access`, characterises them into `build/liberty/` and `build/verilog/`, writes the swing benches into `build/benches/`, and runs `signoff run signoff/ufpac.toml` whole, which compares the committed LEF with the fresh one. It fails when any of these fails.
 
 ## Characterisation
 
@@ -34,6 +34,18 @@ The Liberty in `liberty/` comes from our own ngspice runs on the netlists that `
     make views     # copies them into liberty/, verilog/ and doc/, which are committed
 
 `char/liberty.tcl` writes each corner's Liberty with a header like the kit's, and `char/verilog.tcl` writes each cell's Verilog model from the tt Liberty, with a `specify` block whose delays are the table entries nearest 0.05 ns and 4 fF. signoff's `[[rebuilt]]` items compare the committed Liberty and Verilog with the ones `make test` has just built. `char/document.tcl` writes `doc/characterisation.md`, which explains the energy figures and gives the energy from every source, held inputs included, beside the supply figure for tgmux2_1 and ptxor2_1. It runs a second simulation of one arc and one leakage state (`doc/review/t2_second_simulation.sp`) and stops when a figure differs from the characteriser's by more than 10 %, so `make liberty` fails then.
+
+## Swing benches
+
+Each drawn cell has a swing bench, `benches/swing_CELL.sp`, which signoff runs at tt and ss on the netlist that `signoff extract` writes, one ngspice session for each cell and corner. `benches/generate.tcl` writes the decks and `signoff/swing.toml`, which holds their `[[bench]]` entries and `[[spec]]` rows, from `cells/library.tcl` and the schematics. Each pass node's stated swing (the most its low may be and the least its high may be), the logic level it carries and the net its restoring inverter drives are given there once. The port order comes from the schematic's `.subckt` line.
+
+A deck drives every ordered pair of input vectors as one sequence (12 changes for a two-input cell, 56 for a three-input one), 10 ns apart with 0.1 ns edges and 5 fF on each output, and samples each pass node by its label 2 ns after each change starts. It reads no operating point. A second copy of the cell in the same deck has the pass node held by a source that sweeps from 0 V to the supply, and the switching threshold is where the restoring inverter's output equals its input. Each deck prints, for every pass node, `NODE_low` (the highest low), `NODE_high` (the lowest high), `NODE_threshold`, `NODE_margin_low` (threshold minus highest low) and `NODE_margin_high` (lowest high minus threshold). The rows hold the low and the high to the stated swing, and both margins to at least 0.2 V, at tt and ss.
+
+    make benches   # the decks and rows into build/benches/, which signoff's [[rebuilt]] items compare with the committed ones
+    make swing     # copies them into benches/ and signoff/swing.toml, which are committed
+    signoff sim signoff/ufpac.toml swing_tgmux2_1 --corner ss   # one bench, while designing
+
+Every pass node of the four drawn cells is driven through a complementary pair, so it swings from rail to rail. `doc/swing_check.md` compares a hand calculation of the level one pass device leaves (VDD less the threshold with body effect, at ss) with a single-device deck, and finds them further apart than the 10 % that check allows, so it stays open in `signoff/pending`.
 
 ## QA kit
 
@@ -67,7 +79,7 @@ A `.mag` outside `$PDK_ROOT` that carries GDS_FILE, GDS_START or GDS_END would b
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges the drawn cells (DRC, abutment, LVS, extraction, LEF, originality) and, later, the Liberty, the routed block and the benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of figures not yet met and parts not yet built, which CI prints.
+The project needs the `signoff` command, which judges the drawn cells (DRC, abutment, LVS, extraction, LEF, originality), the Liberty against fresh simulations, the swing benches' spec rows and, later, the routed block. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of figures not yet met and parts not yet built, which CI prints.
 
 `signoff/ufpac.limits.toml` and `signoff/pending` are locked copies of the specification's files. Rows may be dropped from the pending list as they are met, and only rows whose reason begins with `tool:` may be added.
 

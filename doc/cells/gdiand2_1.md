@@ -69,7 +69,15 @@ M samples 2 ns after each change (run `t3_gdiand2_ss.sp` and `t3_gdiand2_tt.sp`,
 | threshold minus highest low | 0.733 V | 0.797 V |
 | lowest high minus threshold | 0.867 V | 1.003 V |
 
-These are schematic figures. The swing bench on the netlist that `signoff extract` writes comes with the swing benches, and until then the spec rows of the pass node stay open.
+These are schematic figures. The swing bench `benches/swing_gdiand2_1.sp` drives the same 12 ordered pairs on the netlist that `signoff extract` writes, with 0.1 ns edges and 5 fF on X, and signoff's spec rows hold M, 2 ns after each change, to the stated swing of `cells/library.tcl` and both margins to at least 0.2 V. In `signoff run signoff/ufpac.toml` on 2026-12-20 it gave these figures.
+
+| figure | ss (1.60 V, 100 C) | tt (1.80 V, 25 C) |
+|---|---|---|
+| highest low of M | 0.35 uV | 1.08 uV |
+| lowest high of M | 1.600 V | 1.800 V |
+| output inverter's switching threshold | 0.733 V | 0.797 V |
+| threshold minus highest low | 0.733 V | 0.797 V |
+| lowest high minus threshold | 0.867 V | 1.003 V |
 
 Because M is driven to a rail in every state, its starting level does not depend on the order of the inputs. The characteriser's two-history run of each GDI arc should therefore give one delay for this cell.
 
