@@ -53,17 +53,6 @@ proc ufpac::swing::sequence {count} {
     return [lreverse $circuit]
 }
 
-# The levels, a dict of pin to 0 or 1, of vector number among inputs, the first input slowest.
-proc ufpac::swing::levels {inputs vector} {
-    set levels {}
-    set place [llength $inputs]
-    foreach pin $inputs {
-        incr place -1
-        dict set levels $pin [expr {($vector >> $place) & 1}]
-    }
-    return $levels
-}
-
 # The deck's net for each port, by name.
 proc ufpac::swing::port_nets {cell ports directions prefix} {
     variable supplies
@@ -146,7 +135,8 @@ proc ufpac::swing::deck {cell info schematic} {
         }
     }
 
-    set count [expr {1 << [llength $inputs]}]
+    set vectors [ufpac::char::assignments $inputs]
+    set count [llength $vectors]
     set order [sequence $count]
     set changes [expr {[llength $order] - 1}]
     set stop_ns [expr {($changes + 1) * $period_ns}]
@@ -162,10 +152,10 @@ proc ufpac::swing::deck {cell info schematic} {
     # inputs
     lappend lines "* inputs"
     foreach pin $inputs {
-        set previous [dict get [levels $inputs [lindex $order 0]] $pin]
+        set previous [dict get [lindex $vectors [lindex $order 0]] $pin]
         set points [list 0 [expr {$previous ? "{vdd}" : 0}]]
         for {set change 1} {$change <= $changes} {incr change} {
-            set level [dict get [levels $inputs [lindex $order $change]] $pin]
+            set level [dict get [lindex $vectors [lindex $order $change]] $pin]
             if {$level != $previous} {
                 set start [expr {$change * $period_ns}]
                 lappend points ${start}n [expr {$previous ? "{vdd}" : 0}] \
@@ -223,7 +213,7 @@ proc ufpac::swing::deck {cell info schematic} {
         set logic [dict get $stated logic]
         set samples {0 {} 1 {}}
         for {set change 1} {$change <= $changes} {incr change} {
-            set levels [levels $inputs [lindex $order $change]]
+            set levels [lindex $vectors [lindex $order $change]]
             set at [number [expr {$change * $period_ns + $sample_ns}]]
             set name ${node}_sample_$change
             lappend lines "meas tran $name find v(xdut.$node) at=${at}n"
