@@ -153,11 +153,12 @@ proc ufpac::char::summary {job results cpu_seconds} {
     }
     set leakage [leakage_summary [dict get $results leakage]]
     lappend lines "  leakage: mean [plain [expr {[dict get $leakage mean] * 1000}] 3] pW, highest [plain [expr {[dict get $leakage worst] * 1000}] 3] pW in [state_text [dict get $leakage worst_state]]"
-    lappend lines "  ngspice CPU [plain $cpu_seconds 2] s"
-    return "char [dict get $job cell] [dict get $job corner]:\n[join $lines \n]"
+    return "char [dict get $job cell] [dict get $job corner]: done, ngspice CPU [plain $cpu_seconds 2] s\n[join $lines \n]"
 }
 
 proc ufpac::char::characterise {root cell corner} {
+    puts "char $cell $corner: started"
+    flush stdout
     set job [plan $root $cell $corner]
     set folder [dict get $job folder]
     file delete -force $folder [dict get $job result]
@@ -167,6 +168,7 @@ proc ufpac::char::characterise {root cell corner} {
     set results [collect $job [parse_log $job $log]]
     write_file [dict get $job result] [dict_text $job $results $cpu_seconds]
     puts [summary $job $results $cpu_seconds]
+    flush stdout
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

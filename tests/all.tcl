@@ -11,6 +11,7 @@ set broken {}
 
 proc run_suite {command name} {
     global passed failed broken
+    set start [clock milliseconds]
     set status [catch {exec {*}$command </dev/null 2>@1} output]
     set counted 0
     foreach line [split $output \n] {
@@ -19,17 +20,22 @@ proc run_suite {command name} {
             incr failed $fail
             incr failed $skip
             set counted 1
+            set counts [list $pass $fail $skip]
         }
         if {[string match "==== *" $line] || [string match "----*" $line]} {
             puts $line
         }
     }
-    if {!$counted} {
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    if {$counted} {
+        puts [format "suite %s: %d passed, %d failed, %d skipped, wall %.1f s" $name {*}$counts $seconds]
+    } else {
         puts "suite $name gave no count (exit status $status):"
         puts [join [lrange [split $output \n] end-20 end] \n]
         lappend broken $name
         incr failed
     }
+    flush stdout
 }
 
 foreach suite [lsort [glob -directory $here *.test]] {
