@@ -106,9 +106,14 @@ proc qa::types_sharing {type} {
 
 # cells
 
-# Finds the .mag of one argument: a path with or without .mag, or a kit cell name such as
-# sky130_fd_sc_hd__inv_1 under $PDK_ROOT. Returns the path, or raises the reason it has none.
+# Finds the .mag of one argument: a path with or without .mag or a trailing slash, or a kit
+# cell name such as sky130_fd_sc_hd__inv_1 under $PDK_ROOT. Returns the path, or raises the
+# reason it has none.
 proc qa::find_layout {argument} {
+    if {[file isdirectory $argument]} {
+        error "$argument is a folder, not a layout"
+    }
+    set argument [string trimright $argument /]
     foreach path [list $argument $argument.mag] {
         if {[file isfile $path] && [file extension $path] eq ".mag"} {
             return [file normalize $path]
@@ -117,14 +122,14 @@ proc qa::find_layout {argument} {
     if {[regexp {[*?\[]} $argument]} {
         error "no file matches the pattern $argument"
     }
-    if {[regexp {^([A-Za-z0-9_]+?)__[A-Za-z0-9_]+$} $argument -> library] && ![string match */* $argument]} {
+    if {[regexp {^(([A-Za-z0-9_]+?)__[A-Za-z0-9_]+)(\.mag)?$} $argument -> name library]} {
         set folder [file join $::env(PDK_ROOT) sky130A libs.ref $library mag]
         if {![file isdirectory $folder]} {
             error "the kit has no library $library (no folder $folder)"
         }
-        set path [file join $folder $argument.mag]
+        set path [file join $folder $name.mag]
         if {![file isfile $path]} {
-            error "the kit's $library has no cell $argument (no file $path)"
+            error "the kit's $library has no cell $name (no file $path)"
         }
         return [file normalize $path]
     }
@@ -998,12 +1003,12 @@ proc qa::um {args} {
 # running
 
 # Finds and reads the layout of one argument. Returns a job: the argument, the cell's name, its
-# source, and either the cell or the reason it cannot be judged. A pattern that matched no file
-# has no name.
+# source, and either the cell or the reason it cannot be judged. A pattern that matched no file,
+# or a folder, has no name, so that no report is written under it.
 proc qa::job {command argument} {
     if {[catch {find_layout $argument} path]} {
         set name [file rootname [file tail $argument]]
-        if {[regexp {[*?\[]} $argument] && ![file exists $argument]} {
+        if {([regexp {[*?\[]} $argument] && ![file exists $argument]) || [file isdirectory $argument]} {
             set name ""
         }
         return [dict create argument $argument name $name source $argument problem $path]
@@ -1028,6 +1033,7 @@ proc qa::given {files kind} {
 proc qa::run_cell {command job files} {
     if {[dict get $job name] eq ""} {
         puts "ERROR $command [dict get $job argument]: [dict get $job problem]"
+        flush stdout
         return ERROR
     }
     report::begin $command [dict get $job name] [dict get $job source]
@@ -1059,6 +1065,7 @@ proc qa::finish_cell {} {
         append line ": [report::reason]"
     }
     puts $line
+    flush stdout
     return $verdict
 }
 
@@ -1117,6 +1124,7 @@ proc qa::main {arguments} {
     }
     puts "ufpac $command: [llength $cells] cells, [dict get $counts PASS] passed,\
         [dict get $counts FAIL] failed, [dict get $counts ERROR] could not run"
+    flush stdout
     if {[dict get $counts ERROR]} {
         return 2
     }

@@ -52,6 +52,34 @@ proc ufpac {folder arguments {report ""}} {
     return [list $code [lsearch -all -inline -regexp [split $console \n] {^(PASS|FAIL|ERROR|ufpac) }]]
 }
 
+# Runs ufpac.tcl as ufpac does, but reads the console through a pipe line by line, as CI's
+# log reads it. Returns the exit status and each of the kit's lines with the signoff reports
+# of configurations matching pattern that stood in folder when the line arrived.
+proc ufpac_piped {folder arguments pattern} {
+    global root magicrc
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    set pipe [open |[list magic -dnull -noconsole -rcfile $magicrc [file join $root ufpac.tcl] {*}$arguments \
+        </dev/null 2>@1]]
+    cd $here
+    set lines {}
+    while {[gets $pipe line] >= 0} {
+        if {[regexp {^(PASS|FAIL|ERROR|ufpac) } $line]} {
+            set reports [glob -nocomplain -tails -directory [file join $folder build signoff] $pattern/report.json]
+            lappend lines [list $line [lsort [lmap path $reports {file dirname $path}]]]
+        }
+    }
+    set code 0
+    if {[catch {close $pipe} message options]} {
+        lassign [dict get $options -errorcode] kind pid code
+        if {$kind ne "CHILDSTATUS"} {
+            error "magic did not run: $message"
+        }
+    }
+    return [list $code $lines]
+}
+
 proc report {folder command cell} {
     set handle [open [file join $folder build ufpac $command $cell.rpt]]
     set lines [split [string trimright [read $handle]] \n]
@@ -90,11 +118,21 @@ test lvs-clean {signoff's lvs items on tgmux2_1 pass, quoted in the report} -bod
 } -result [list {0 {{PASS lvs tgmux2_1} {ufpac lvs: 1 cells, 1 passed, 0 failed, 0 could not run}}} \
     [list {PASS     lvs tgmux2_1         signoff says "10 devices and 8 ports match"}]]
 
-set abut [ufpac $folder [list abut {*}[lsort [glob [file join $folder glob *.mag]]]]]
+set piped [ufpac_piped $folder [list abut {*}[lsort [glob [file join $folder glob *.mag]]]] qa-abut-*]
+set abut [list [lindex $piped 0] [lmap pair [lindex $piped 1] {lindex $pair 0}]]
 test abut-glob {a glob of a good cell and its nwell_gap copy gives PASS and FAIL} -body {
     list [lindex $abut 0] [lsearch -all -inline -regexp [lindex $abut 1] {^(PASS|FAIL|ERROR) abut tgmux2_1(_gap)?( |:|$)}] \
         [lindex [lindex $abut 1] end]
 } -match glob -result {1 {{PASS abut tgmux2_1} {FAIL abut tgmux2_1_gap: *}} {ufpac abut: 2 cells, 1 passed, 1 failed, 0 could not run}}
+
+# Each cell runs signoff on its own, so a verdict line that is flushed as its cell is judged
+# reaches the pipe before the next cell's report.json is written.
+test abut-progress {each verdict line arrives before the next cell's signoff run has ended} -body {
+    lmap pair [lindex $piped 1] {
+        lassign $pair line reports
+        list [string trimright [join [lrange [split $line] 0 2]] :] $reports
+    }
+} -result {{{PASS abut tgmux2_1} qa-abut-tgmux2_1} {{FAIL abut tgmux2_1_gap} {qa-abut-tgmux2_1 qa-abut-tgmux2_1_gap}} {{ufpac abut: 2} {qa-abut-tgmux2_1 qa-abut-tgmux2_1_gap}}}
 
 # signoff states its own count of junctions only on items that pass, so the faulty copy's
 # report has the count from the placed array alone.
@@ -238,10 +276,10 @@ puts -nonewline $handle [join $uncut_lines \n]
 close $handle
 
 set run [ufpac $folder [list lef $clean]]
-test lef-clean {tgmux2_1 passes signoff's lef items and the pin comparison, with its cuts counted} -body {
+test lef-clean {tgmux2_1 passes signoff's lef items, the pin comparison and its cuts, with no finding} -body {
     list [lindex $run 0] [lsort -unique [lmap line [lines $folder lef tgmux2_1 {[A-Z]*}] {lindex $line 0}]] \
-        [lines $folder lef tgmux2_1 {FINDING*}] [lindex [report $folder lef tgmux2_1] end]
-} -match glob -result {0 {FINDING PASS} {{FINDING  cuts                 25 mcon cuts in the layout, 25 in the LEF}} {PASS lef tgmux2_1}}
+        [lines $folder lef tgmux2_1 {[A-Z]*  cuts  *}] [lines $folder lef tgmux2_1 {FINDING*}] [lindex [report $folder lef tgmux2_1] end]
+} -result {0 PASS {{PASS     cuts                 25 mcon cuts in the layout, all in the LEF}} {} {PASS lef tgmux2_1}}
 
 set run [ufpac $folder [list lef $clean $moved_lef]]
 test lef-pin-moved {a LEF pin rectangle 0.46 um off its paint fails, with its layer and place} -body {
@@ -250,7 +288,7 @@ test lef-pin-moved {a LEF pin rectangle 0.46 um off its paint fails, with its la
 
 set run [ufpac $folder [list lef $clean $uncut_lef]]
 test lef-cuts-missing {layout cuts the LEF lacks are a finding, and the cell still passes} -body {
-    list [lindex $run 0] [lines $folder lef tgmux2_1 {FINDING*}] [lindex [report $folder lef tgmux2_1] end]
+    list [lindex $run 0] [lines $folder lef tgmux2_1 {[A-Z]*  cuts  *}] [lindex [report $folder lef tgmux2_1] end]
 } -match glob -result {0 {{FINDING  cuts                 25 mcon cuts in the layout, 0 in the LEF; 25 of the layout's are not in the LEF, at (0.230, 2.720), * and 19 more}} {PASS lef tgmux2_1}}
 
 set garbled_lef [file join $lef_folder tgmux2_1_garbled.lef]

@@ -286,6 +286,13 @@ dict for {kind reason} $reasons {
     } -result [list 2 "ERROR grid inv_clean: pin A: $reason" [list ERROR $reason] [list ERROR $reason] {ERROR grid inv_clean}]
 }
 
+# path forms
+set slash [ufpac slash [list ports [file join $cells inv_clean]/]]
+test path-trailing-slash {a cell given with a trailing slash is the cell it names} -body {
+    list [lindex $slash 0] [console $slash] [lindex [report slash ports inv_clean] 1]
+} -result [list 0 {{PASS ports inv_clean} {ufpac ports: 1 cells, 1 passed, 0 failed, 0 could not run}} \
+    "layout: [file join $cells inv_clean.mag]"]
+
 # cells that cannot be read
 set garbled [file join $cases ufpac_garbled.mag]
 set missing [file join $cells no_such_cell]
@@ -293,7 +300,9 @@ set nokit [file join $::env(PDK_ROOT) sky130A libs.ref nokit mag]
 set unread [dict create \
     missing [list no_such_cell $missing "layout: no layout file $missing or $missing.mag"] \
     garbled [list ufpac_garbled $garbled "layout: garbled line 7 of $garbled: rect 121 289 155"] \
-    nokit [list nokit__inv_1 nokit__inv_1 "layout: the kit has no library nokit (no folder $nokit)"]]
+    missing-slash [list no_such_cell $missing/ "layout: no layout file $missing or $missing.mag"] \
+    nokit [list nokit__inv_1 nokit__inv_1 "layout: the kit has no library nokit (no folder $nokit)"] \
+    nokit-mag [list nokit__inv_1 nokit__inv_1.mag "layout: the kit has no library nokit (no folder $nokit)"]]
 dict for {kind item} $unread {
     lassign $item cell argument reason
     set run [ufpac errors [list ports $argument]]
@@ -308,6 +317,17 @@ set run [ufpac errors [list ports build/tests/none*]]
 test error-empty-glob {a pattern that matches no file could not run} -body {
     list [lindex $run 0] [console $run]
 } -result {2 {{ERROR ports build/tests/none*: no file matches the pattern build/tests/none*} {ufpac ports: 1 cells, 0 passed, 0 failed, 1 could not run}}}
+
+# A folder is refused before any report is opened, so none is written under its name. The
+# first run names it relative to the run's folder, as a user types it.
+foreach {kind folder argument} [list relative . cells slash folder $cells/] {
+    set run [ufpac $folder [list ports $argument]]
+    set reports [file join $out $folder build ufpac ports]
+    test error-folder-$kind "a folder given as a cell ($kind) could not run and leaves no report" -body {
+        list [lindex $run 0] [console $run] [glob -nocomplain -directory $reports *.rpt]
+    } -result [list 2 [list "ERROR ports $argument: $argument is a folder, not a layout" \
+        {ufpac ports: 1 cells, 0 passed, 0 failed, 1 could not run}] {}]
+}
 
 # runs that cannot start
 set inv [file join $cells inv_clean]
@@ -328,6 +348,13 @@ test kit-by-name {a kit cell given by name is read in place} -body {
     list [lindex $by_name 0] [lindex [report kit_by_name ports sky130_fd_sc_hd__inv_1] 1] \
         [lsearch -all -inline [report kit_by_name ports sky130_fd_sc_hd__inv_1] note:*] [last_line kit_by_name ports sky130_fd_sc_hd__inv_1]
 } -result [list 0 "layout: $kit_inv" {} {PASS ports sky130_fd_sc_hd__inv_1}]
+
+# The run's folder holds no file of that name, so the name is the kit's cell.
+set by_file_name [ufpac kit_by_file_name [list ports sky130_fd_sc_hd__inv_1.mag]]
+test kit-by-name-mag {a kit cell name given with .mag is read in place} -body {
+    list [lindex $by_file_name 0] [file exists [file join $out kit_by_file_name sky130_fd_sc_hd__inv_1.mag]] \
+        [lindex [report kit_by_file_name ports sky130_fd_sc_hd__inv_1] 1] [last_line kit_by_file_name ports sky130_fd_sc_hd__inv_1]
+} -result [list 0 0 "layout: $kit_inv" {PASS ports sky130_fd_sc_hd__inv_1}]
 
 # The copy under build/tests is judged from a scratch copy without its GDS properties.
 proc scratch_note {folder command} {

@@ -1,7 +1,7 @@
 # lef: signoff's lef check on every cell given, in one configuration, and the pins that check
 # does not compare: each LEF pin's shapes on each layer must equal the paint that Magic
 # finds connected to the port's label in the layout. Layout cuts that the LEF lacks are a
-# finding of their own, which does not fail the cell.
+# finding of their own, which does not fail the cell, and a LEF with every cut passes them.
 
 namespace eval qa::lef {
     variable reads {lef schematic}
@@ -13,7 +13,7 @@ namespace eval qa::lef {
     variable wells {nwell nwell pwell pwell}
     variable cuts {mcon viali}
 
-    # cut layers, which a pin may hold and the pin comparison leaves to the cuts finding
+    # cut layers, which a pin may hold and the pin comparison leaves to the cuts check
     variable cut_layers {mcon via via2 via3 via4}
 }
 
@@ -352,7 +352,8 @@ proc qa::lef::net_paint {cell port labels} {
 # cuts
 
 # Every mcon cut of the layout should be in the LEF, in a pin or under OBS, so that a router
-# can see it. Missing and extra cuts are reported as a finding, which does not fail the cell.
+# can see it. Cuts the LEF lacks are a finding, which does not fail the cell; with none
+# missing the cuts pass. Cuts in the LEF but not in the layout are named in either line.
 proc qa::lef::cuts {cell macro} {
     variable cuts
     lassign $cuts lef_layer magic_layer
@@ -377,9 +378,11 @@ proc qa::lef::cuts {cell macro} {
     }
     set missing [lmap rect $drawn {expr {[llength [qa::uncovered $listed $rect]] ? $rect : [continue]}}]
     set extra [lmap rect $listed {expr {[llength [qa::uncovered $drawn $rect]] ? $rect : [continue]}}]
-    set text "[llength $drawn] $lef_layer cuts in the layout, [llength $listed] in the LEF"
-    if {[llength $missing]} {
-        append text "; [llength $missing] of the layout's are not in the LEF, at\
+    if {[llength $missing] == 0} {
+        set text "[llength $drawn] $lef_layer cuts in the layout, all in the LEF"
+    } else {
+        set text "[llength $drawn] $lef_layer cuts in the layout, [llength $listed] in the LEF;\
+            [llength $missing] of the layout's are not in the LEF, at\
             [join [lmap rect [lrange $missing 0 5] {qa::um {*}[qa::centre $rect]}] {, }]"
         if {[llength $missing] > 6} {
             append text " and [expr {[llength $missing] - 6}] more"
@@ -389,5 +392,5 @@ proc qa::lef::cuts {cell macro} {
         append text "; [llength $extra] in the LEF are not in the layout, at\
             [join [lmap rect [lrange $extra 0 5] {qa::um {*}[qa::centre $rect]}] {, }]"
     }
-    qa::report::check finding cuts $text
+    qa::report::check [expr {[llength $missing] ? "finding" : "pass"}] cuts $text
 }
