@@ -63,6 +63,10 @@ liberty:
 benches:
 	$(call timed,swing benches,tclsh benches/generate.tcl build/benches)
 
+# the closed form of a single pass device's 2 ns level against its deck, within 10 %
+hand:
+	$(call timed,hand check,tclsh benches/hand_check.tcl build/hand)
+
 # The committed views are copied from the last build only on request, so that signoff's
 # rebuilt items compare them with a fresh build.
 views:
@@ -104,6 +108,7 @@ test:
 	$(MAKE) abut
 	$(MAKE) lef-check
 	$(MAKE) access
+	$(MAKE) hand
 
 clean:
 	rm -rf build lib

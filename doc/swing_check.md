@@ -4,13 +4,15 @@ The four drawn cells (tgmux2_1, ptxor2_1, gdiand2_1 and ptxnor2_1) drive every p
 
 That deck is `doc/swing_check.sp`. It holds one sky130_fd_pr__nfet_01v8 passing a high and one sky130_fd_pr__pfet_01v8_hvt passing a low. Each is W = 0.42 um and L = 0.15 um, as the cells' pass devices are, and has its body on its rail as in a row cell. The NMOS gate is at VDD and the PMOS gate at 0 V. Each device drives a restoring inverter of the sizes in gdiand2_1 (nfet_01v8 0.65 um, pfet_01v8_hvt 1.0 um). The input steps at 10 ns in 0.1 ns, and the node is sampled 2 ns after the step starts, as in the cells' swing benches, and again 1 us after it. The corner is ss at 1.60 V and 100 C.
 
-A pass NMOS stops conducting in strong inversion when its gate-source voltage falls to its threshold. Because its source is the node itself, the body bias grows as the node rises. The high it passes is the solution of
+The hand figure has two parts. The threshold with body effect gives V1, the level at which the pass device leaves strong inversion. Past V1 the device still conducts below its threshold, and the node creeps on. A closed form for a node charged by that subthreshold current carries the figure from V1 to the 2 ns sample.
+
+A pass NMOS leaves strong inversion when its gate-source voltage falls to its threshold. Because its source is the node itself, the body bias grows as the node rises. V1 for the NMOS-passed high is the solution of
 
 ```
 Vout = VDD - Vth(Vsb = Vout, Vds = VDD - Vout)
 ```
 
-and the low passed by the PMOS is the solution of
+and V1 for the PMOS-passed low is the solution of
 
 ```
 Vout = |Vth|(Vsb = VDD - Vout, Vds = Vout)
@@ -94,7 +96,7 @@ Some effects lie outside this expression or are zero for these instances, and th
 - The stress shift (KVTH0 with SA and SB) is not applied because the instances have SA = SB = 0, and no well-proximity model is set.
 - Poly depletion acts on the effective gate voltage, not on Vth, and NGATE = 1e23 cm^-3 makes it negligible.
 - Source and drain resistance carry no current at the end point.
-- VOFF and NFACTOR shape the current below Vth and are not part of the threshold. That current is what carries the simulated nodes past the hand levels (see below).
+- VOFF and NFACTOR shape the current below Vth and are not part of the threshold. That current is what carries the nodes past V1 (see below).
 
 ## Self-consistent levels
 
@@ -119,18 +121,57 @@ For the NMOS we iterate Vout(k+1) = VDD - Vth(Vout(k)) from Vout = 0, and for th
 | 5 | 0.9349 | 0.6651 | 0.9349 | 0.9351 | 0.9351 |
 | 6 | 0.9351 | 0.6649 | 0.9351 | 0.9351 | 0.9351 |
 
-The NMOS passes a high of 0.691 V and the PMOS a low of 0.935 V. As a check of the arithmetic, the same expressions at the bias each device has at its simulated 2 ns level give 0.931554 V (NMOS, Vgs = 0.728957 V, Vbs = -0.871043 V, Vds = 0.728943 V) and 0.953321 V (PMOS, 0.835097 V, -0.764903 V, 0.835046 V). These are the vth figures ngspice lists at those biases in the operating-point run below.
+The NMOS leaves strong inversion at V1 = 0.6913 V and the PMOS at V1 = 0.9351 V. ngspice's own vth gives the same levels. Twelve steps of the same iteration on the vth that ngspice lists, made in `doc/swing_hand.sp`, end at 0.691226 V and 0.935157 V, and at V1 ngspice lists vth = 0.908784 V and |vth| = 0.935167 V. The closed form below takes the analytic V1. As a further check of the arithmetic, the same expressions at the bias each device has at its simulated 2 ns level give 0.931554 V (NMOS, Vgs = 0.728957 V, Vbs = -0.871043 V, Vds = 0.728943 V) and 0.953321 V (PMOS, 0.835097 V, -0.764903 V, 0.835046 V). These are the vth figures ngspice lists at those biases in the operating-point run below.
+
+## Subthreshold creep
+
+V1 alone is not the 2 ns level. Taken as the hand figure it lies -20.6 % (NMOS) and +12.0 % (PMOS) from the deck. In the operating-point run (`doc/swing_check_op.sp`), each device at its 2 ns level is already below its threshold (Vgs - Vth is -0.203 V for the NMOS and -0.118 V for the PMOS) and still carries 64 nA and 66 nA. The nodes pass V1 0.14 ns (NMOS) and 0.49 ns (PMOS) after the step starts, and at 2 ns they still move by about 31 mV/ns.
+
+Below its threshold the device's current falls exponentially as the node moves on, I = I1 exp(-(V - V1) / (n Vt)). With this current charging the node's capacitance C from V(0) = V1, C dV/dt = I integrates to
+
+```
+V(t) = V1 + n Vt ln(1 + t I1 / (C n Vt))     high passed by the NMOS
+V(t) = V1 - n Vt ln(1 + t I1 / (C n Vt))     low passed by the PMOS
+```
+
+Here Vt = kT/q = 32.156 mV at 100 C, I1 is the device's current at V1, and n is the subthreshold slope factor seen from the node. Because the node is the source, a step on it moves Vgs, Vbs and Vds together, so the current changes faster than for the same step on the gate, and n seen from the node is the lower of the two.
+
+The model inputs come from `doc/swing_hand.sp`. It holds the devices, sizes, bodies and restoring inverters of `doc/swing_check.sp` at the same corner, with each input at its final level, each gate on and each node held by a source. The deck gives these figures:
+
+- I1 is the pass device's drain current (id) with the node at V1.
+- n = dV / (Vt ln(I1 / I2)), where I2 is the current with the node dV = 20 mV further on (above V1 for the NMOS, below it for the PMOS).
+- C is the imaginary part of the node source's current in an AC analysis at 1 MHz, divided by 2 pi f. It holds the pass device's node-side junction, overlap and intrinsic capacitance and the inverter's gates, as the netlist gives them.
+
+We measure C in AC rather than by charge because the node source also carries the pass device's DC current, which a charge integral would have to take out. In AC that current's conductance shows only in the real part. At 1 MHz the inverter follows its input, so the charge on its gate-drain overlap, multiplied by its gain, is part of C as it is in the transient.
+
+t counts from the start of the input step, not from the moment the node reaches V1. That way the hand figure takes no timing from the transient it is compared with. The stage before V1 is short, and counting it as creep overstates t by 0.14 ns (NMOS) and 0.49 ns (PMOS).
+
+| input | nfet_01v8 high | pfet_01v8_hvt low | deck line or command |
+|---|---|---|---|
+| T (C) | 100 | 100 | `.temp 100` in `doc/swing_hand.sp` |
+| Vt = kT/q (V) | 0.0321556 | 0.0321556 | k = 1.380649e-23 J/K, q = 1.602176634e-19 C, T = 373.15 K |
+| t (ns) | 2 | 2 | `pwl(... 10n ...)` step start and `meas tran ... at=12n` in `doc/swing_check.sp` |
+| V1 (V) | 0.6913 | 0.9351 | `.param nfet_v1=0.6913`, `.param pfet_v1=0.9351` (the iteration above) |
+| I1 (A) | 2.55183e-6 | 3.53058e-7 | `let nfet_i1 = abs(@m.xn.msky130_fd_pr__nfet_01v8[id])`, the same for `xp` |
+| I2 at V1 ± dV (A) | 1.86843e-6 | 2.55848e-7 | `let nfet_i_further = abs(@m.xn_further.msky130_fd_pr__nfet_01v8[id])`, the same for `xp_further` |
+| dV (V) | 0.02 | 0.02 | `.param dv=0.02` |
+| n | 1.9954 | 1.9313 | dV / (Vt ln(I1 / I2)), `slope_factor` in `benches/hand_check.tcl` |
+| C (fF) | 3.91724 | 2.0051 | `let nfet_c = -imag(i(Vn)) / (2 * pi * 1e6)`, the same for `Vp` |
 
 ## Figures
 
-The difference is (hand - ngspice) / ngspice.
+The difference is (hand - ngspice) / ngspice. The check holds each figure to 10 % of the deck.
 
-| level | hand (V) | ngspice at 2 ns (V) | difference | ngspice at 1 us (V) |
+| level | V1 (V) | closed form at 2 ns (V) | ngspice at 2 ns (V) | difference |
 |---|---|---|---|---|
-| high passed by nfet_01v8 | 0.6913 | 0.871029 | -20.6 % | 1.11025 |
-| low passed by pfet_01v8_hvt | 0.9351 | 0.835149 | +12.0 % | 0.536818 |
+| high passed by nfet_01v8 | 0.6913 | 0.8876 | 0.871085 | +1.9 % |
+| low passed by pfet_01v8_hvt | 0.9351 | 0.8172 | 0.835114 | -2.1 % |
 
-Neither hand figure is within 10 % of the 2 ns figure. In both cases the simulated node has moved past the hand level in the direction it is driven. In the operating-point run (`doc/swing_check_op.sp`), each device at its 2 ns level is already below its threshold (Vgs - Vth is -0.203 V for the NMOS and -0.118 V for the PMOS) and still carries 64 nA and 66 nA. The nodes pass the hand levels 0.14 ns (NMOS) and 0.49 ns (PMOS) after the step starts, and at 2 ns they still move by about 31 mV/ns. The threshold figure marks where strong-inversion conduction ends, and it leaves out the charge that subthreshold conduction delivers by 2 ns. The calculation has not been adjusted for this, and the hand check stays open in `signoff/pending` until a calculation from the models' parameters meets the 10 % it asks for.
+Both figures are within 10 % of the deck. As a worked example for the NMOS, n Vt = 1.9954 × 0.0321556 = 0.064162 V and t I1 / (C n Vt) = 2e-9 × 2.55183e-6 / (3.91724e-15 × 0.064162) = 20.306, so V = 0.6913 + 0.064162 ln 21.306 = 0.8876 V.
+
+Every input is taken at V1, where the closed form starts, and the inputs drift as the node moves on. The same deck gives them at the 2 ns levels for comparison. At V1 each device sits at its threshold, in moderate inversion, so n there is larger than at 0.871 V (1.18) and 0.835 V (1.78). The slope factor seen from the gate at V1 is 2.53 (NMOS) and 2.37 (PMOS), above the figures seen from the node. The Design review, in its section "Fourth review", gives 0.853 V and 0.826 V with n = 1.21 seen from the node. That n is close to the one this run gives at 0.871 V, not to the one at V1.
+
+The capacitance of the NMOS node is 3.92 fF at V1 and 2.06 fF at 0.871 V. Its V1 lies where the restoring inverter has a high gain, which multiplies the inverter's gate-drain overlap, and by 0.871 V the gain has fallen. With C at 0.871 V the NMOS figure would be 0.9272 V (+6.4 %). The capacitance of the PMOS node changes only from 2.01 fF to 2.16 fF, which would give 0.8211 V (-1.7 %). With t counted from the moment each node reaches V1 (2 ns less 0.137 ns and 0.488 ns), the figures would be 0.8832 V (+1.4 %) and 0.8317 V (-0.4 %). All of these are reported by the hand check for comparison and none of them enters its verdict.
 
 ## Why the 1 us figures lie further out
 
@@ -140,18 +181,24 @@ Below threshold the pass device does not turn off. Its current falls exponential
 
 All runs were made on 2026-12-20 from the repository's root with ngspice-45 (as `ngspice -v` reports it), section `ss` of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, 100 C and one thread.
 
-The simulated figures come from
+The hand check is run by
+
+```
+tclsh benches/hand_check.tcl build/hand
+```
+
+It runs `doc/swing_hand.sp` and `doc/swing_check.sp` with `ngspice -b`, each in its own folder under `build/hand`, with a `.spiceinit` that holds the settings of signoff's runs (`set ngbehavior=hsa`, `set ng_nomodcheck`, `set num_threads=1`). It evaluates the closed form for both devices, writes `build/hand/report.txt` with every input and the deck line that gave it, and ends in PASS, FAIL (a figure outside 10 %) or ERROR (a deck that fails, or a figure missing or garbled in its log), with exit status 0, 1 or 2. This run ended in PASS hand_check. Under these settings `doc/swing_check.sp` printed nfet_high = 0.871085, pfet_low = 0.835114, nfet_hand_after_ns = 0.13707 and pfet_hand_after_ns = 0.48795. `doc/swing_hand.sp` printed the inputs in the table above, and nfet_v1_ngspice = 0.691226, pfet_v1_ngspice = 0.935157, nfet_vth_at_v1 = 0.908784 and pfet_vth_at_v1 = 0.935167.
+
+The other figures on this page come from runs without a `.spiceinit`,
 
 ```
 ngspice -b doc/swing_check.sp
 ```
 
-which printed nfet_high = 0.871029, pfet_low = 0.835149, nfet_high_1us = 1.11025 and pfet_low_1us = 0.536818, and for the crossings and slopes nfet_hand_after_ns = 0.137, pfet_hand_after_ns = 0.48809, nfet_slope_mv_per_ns = 31.025 and pfet_slope_mv_per_ns = -30.5955.
-
-The operating points, vth figures, delvto, Leff and Weff come from
+which printed nfet_high = 0.871029 and pfet_low = 0.835149 (0.06 mV and 0.04 mV from the figures under signoff's settings), nfet_high_1us = 1.11025 and pfet_low_1us = 0.536818, and for the crossings and slopes nfet_hand_after_ns = 0.137, pfet_hand_after_ns = 0.48809, nfet_slope_mv_per_ns = 31.025 and pfet_slope_mv_per_ns = -30.5955, and
 
 ```
 ngspice -b doc/swing_check_op.sp
 ```
 
-which holds each pass device at the bias it has in `doc/swing_check.sp` after the step, with the node forced to its 2 ns level. It printed vth = 0.931554 V and id = 64.2 nA for the NMOS, and vth = 0.953321 V and id = 66.0 nA for the PMOS.
+which holds each pass device at the bias it has in `doc/swing_check.sp` after the step, with the node forced to its 2 ns level, and gives the operating points, vth figures, delvto, Leff and Weff. It printed vth = 0.931554 V and id = 64.2 nA for the NMOS, and vth = 0.953321 V and id = 66.0 nA for the PMOS.
