@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page keeps the findings raised against the plan in its three reviews and what became of
+This page keeps the findings raised against the plan in its four reviews and what became of
 each. Each finding has one row with the failing case and its figures, the severity the review
 gave it, the fix or the reason there is none, and the test or run that covers it. Where that test
 or run belongs to a part that is not built yet, the row names the part and the rows of
@@ -12,13 +12,17 @@ checks (drc, abutment, lvs, pex, lef, original) and its logic check in every CI 
 kit, the entry point ``ufpac.tcl`` with its reports, the ports, grid, wells, lvs, abut and lef
 commands, ``make access`` and the generator's six faults are built, and so are the
 characteriser, the Liberty at tt and ss with its delay, slew, capacitance, energy and
-leakage, and the swing benches of the four cells with their spec rows. The fault matrix, the
-routed block and its study, the kit survey and the kit comparison are not built yet.
+leakage, and the swing benches of the four cells with their spec rows. ``make`` builds every
+view that signoff compares, the Liberty, the Verilog and the swing benches included, and
+``make test`` runs ``make`` itself. The fault matrix, the routed block and its diffusion-input
+study, the kit survey with the exact wells, lef and grid rules, the kit comparison, the
+datasheets and the other six cells are not built yet.
 
 The second review's cases, and the choice of gdiand2_1's circuit after the third, were simulated
 with short ngspice decks in ``doc/review/``. Each deck runs from the repository's root as
 ``ngspice -b doc/review/NAME.sp``, with the sky130A models from ``$PDK_ROOT`` and one thread, and
-prints the figures quoted below.
+prints the figures quoted below. The fourth review's figures come from the reviewer's probes and
+are quoted as the review gives them. We have not run those probes again.
 
 First review
 ------------
@@ -105,13 +109,14 @@ the row template, the QA kit's commands, the widths and the budget.
        AND with a standard pass PMOS. At ss its highest low is 0.653 V 2 ns after 11 to 00,
        0.067 V under the 0.719 V threshold. gdiand2_1's swing bench holds its node M to its
        stated swing and both margins at tt and ss in each CI run. No node of the four
-       drawn cells is passed by one device, so the hand check was made on a single-device deck
+       drawn cells is passed by one device, so the hand check is made on a single-device deck
        (``doc/swing_check.sp``, 0.871 V high and 0.835 V low at ss, 2 ns after the step). VDD
-       less the threshold with body effect gives 0.691 V and 0.935 V, 20.6 % and 12.0 % off,
-       outside the 10 % the check asks for, because subthreshold current carries each node past
-       its threshold level within 0.5 ns (``doc/swing_check.md``).
-     - ``release:study:swing_hand_check``, ``release:cell:gdior2_1``,
-       ``release:cell:gdimux2_1``
+       less the threshold with body effect gives only the level V1 where each device leaves
+       strong inversion (0.691 V and 0.935 V), and subthreshold current carries the node on.
+       The closed form of that creep, with I1, n and C from the models, gives 0.888 V and
+       0.817 V, +1.9 % and -2.1 % from the deck, inside 10 %. ``make hand`` runs it in each CI
+       run, and ``doc/swing_check.md`` gives every input.
+     - ``release:cell:gdior2_1``, ``release:cell:gdimux2_1``
    * - R5. Characterisation would cost about 107 minutes on 2 cores. A delay must be that of the
        slowest side state, and the library has 101 side states and the kit counterparts 91
        (tgmux4_1 and mux4_1 have 64 each). At 49 points per table and both corners that is
@@ -418,4 +423,125 @@ faults.
        the side-by-side junctions at which the cell meets a neighbour in signoff's placed array
        (27 for tgmux2_1), because signoff states its own count (15) only on items that pass.
        The survey's counts come with the survey.
+     - ``release:study:kit_survey``
+
+Fourth review
+-------------
+
+After the first landings the plan changed in five places. ``make`` builds every view, the wells
+and lef rules were made exact after a reading of their kit findings, the swing hand calculation
+takes the subthreshold creep, the diffusion-input study got its method and its design remedy,
+and the kit survey and the budget were restated. One reviewer read the requirements and the
+changed plan, with short probes on the kit and the project. V1 and V2 are two measurements made
+before the review, recorded first because they changed the plan. The reviewer also evaluated the
+new hand calculation at ss and found 0.853 V at 2 ns against the deck's 0.871 V for the nfet and
+0.826 V against 0.835 V for the pfet, both inside 10 %, with a slope factor of 1.21 seen from the
+node against 1.40 seen from the gate. The plan's first wording had those the other way round and
+was corrected.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 28 20 14
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - Held open by
+   * - V1. The first wells implant rule failed good cells and passed a bad one. wells failed 86
+       of the kit's 437 cells, each on the implant rule (psdm starting above 1.355 um at an edge,
+       as in dfxtp_1 at 1.685 um, and all five tap cells). Placed beside inv_1, nand2_1 and their
+       mirror, all 86 were clean in the kit's KLayout deck with feol and beol. The deck caught
+       each of four planted breaks (a 0.20 um gap between the cells, psdm 0.10 um short of the
+       edge, a 0.10 um neck along the edge and a 0.20 um gap along the edge). A cell whose nsdm
+       rises to 1.20 um at its edge passed wells and gave nsdm.1 against the tap.
+     - High
+     - wells fails an implant break at a junction, for nsdm and psdm apart, and never a bare
+       edge. A break is one side's implant stopping short of the junction line by less than
+       0.38 um where the other side reaches it, a gap along the line under 0.38 um, or an overlap
+       along the line under 0.38 um. The tap among the neighbours catches an nsdm that rises too
+       high.
+     - wells still judges the rule of R2, under which the cell's own edge must carry nsdm or
+       psdm wherever the row template's edge has an implant. The new rule comes with the
+       kit survey, with tests in which the four breaks and the raised nsdm fail and the tap
+       beside inv_1, a bare edge and a psdm starting at 1.685 um pass, and with the survey's
+       wells counts.
+     - ``release:study:kit_survey``
+   * - V2. STA is optimistic on held diffusion inputs beyond 10 %. On extracted paths with kit
+       inv_1 drivers and holders and a kit inv_1 load, OpenSTA was 13.6 to 17 % below ngspice on
+       ptxor2_1's B switching with A held by an inv_1, at tt and ss, and 12 % below on tgmux2_1's
+       S rising with A0 and A1 held, at tt. The kit's Liberty for inv_1 differs from ngspice
+       on its extracted netlist by 12 to 23 %. With the drivers' arcs taken from ngspice,
+       ptxor2_1 still differed by 9.5 % at tt and 11.3 % at ss.
+     - High
+     - The study times each path with our own characterisation of the kit drivers, so the spec
+       row sees the cell's model alone, and reports the figure with the kit's Liberty beside it.
+       Held diffusion inputs are among the paths. A cell that misses 10 % gets a design change
+       inside its area goal (a held diffusion input buffered inside the cell, or another
+       circuit), or keeps its row open with the figure.
+     - The study's spec rows at tt and ss, which come with the routed block and its
+       diffusion-input study. No path has been compared between OpenSTA and ngspice
+       here yet.
+     - ``release:study:sta_against_spice``, ``ufpac:routed:*``
+   * - U1. The CI budget left out most of the survey and the kit characterisation. abut used
+       32.8 s of CPU on the kit's mux2_1 and 67.4 s on xor2_1 and and2_1 together, so abut over
+       the survey's 40 cells would cost about 22.5 core-minutes against 5 for the whole survey.
+       The characterisation forecast covered our ten cells only, without the kit counterparts,
+       the study's drivers or tgmux4_1's side states. The review put the corrected sum at
+       115 core-minutes or more, 58 minutes on 2 cores with perfect overlap.
+     - High
+     - CI's survey runs lef, lvs and abut over 13 cells (the tap, the eight kit counterparts and
+       the block's four kit cells), and ``make survey-all`` runs the rest outside CI. ``make
+       compare`` characterises the kit counterparts outside CI, because the kit does not
+       change. The budget is restated to 100 core-minutes with characterisation at the edge of
+       its 45, and characterisation must get cheaper before the last cells land.
+     - ``make test`` prints the wall and CPU time of each stage, and each landing's CI note
+       gives them. The survey's 13 cells come with the kit survey and ``make compare`` with the
+       kit comparison.
+     - ``release:study:kit_survey``, ``release:study:kit_comparison``
+   * - U2. The first draft of the new wells rule failed every tap. tapvpwrvgnd_1 has nsdm from
+       1.395 to 2.53 um and psdm from 0.19 to 0.975 um at both edges. A clause that fails nsdm
+       above 1.015 um or psdm below 1.355 um at a cell's own edge therefore fails it, and also
+       tapvgnd_1, tapvgnd2_1, tap_1, tap_2 and the isowell taps.
+     - Medium
+     - The fixed heights were dropped. The junction clauses of V1 alone, with the tap among the
+       neighbours, fail an nsdm that rises to 1.20 um, which ends 0.195 um from the tap's nsdm.
+       The review found no single-height kit cell whose edge pattern breaks them.
+     - wells already places tapvpwrvgnd_1 among each cell's neighbours. The wells tests of V1,
+       with the tap judged as a cell as well as placed as a neighbour, come with the kit survey.
+     - ``release:study:kit_survey``
+   * - U3. The exactness rule would have loosened grid and ports. grid fails the kit's inv_1,
+       whose Y pin (x = 0.72 to 1.05 um) holds no li1 track (0.69 and 1.15 um), and ports fails
+       tapvpwrvgnd_1, which has no VPB. Both follow rules our users set. If every such failure
+       of a cell that abuts and routes clean counted as a fault of the rule, a grid loose enough
+       to pass inv_1's Y would pass one of our 0.17 um stubs moved 0.10 um.
+     - Medium
+     - Exactness applies to wells and lef, which stand for physical facts. grid and ports keep
+       their rules, and their kit findings are reported as defects or as conventions the kit
+       does not follow. The README says that kit cells can fail grid and ports on conventions
+       our rules hold, and that such findings are reported, not required to be zero.
+     - ``tests/ufpac.test`` keeps grid's cases just past each limit, among them a pin 0.005 um
+       off its track. The survey page, which marks each finding kind, comes with the kit
+       survey.
+     - ``release:study:kit_survey``
+   * - U4. A fresh ``make`` would fail once the fault_catch row leaves the pending list. The
+       locked fault_catch row holds the matrix's catch rate to 95 %. When the matrix lands its
+       pending row goes, and a fresh clone's ``make``, which does not run the matrix, would have
+       no figure and end in SIGNOFF FAIL.
+     - Medium
+     - The matrix runs inside a ``command`` bench with ``no_corners``, so ``signoff run``
+       produces the figure itself, and ``make test`` does not run the matrix again.
+     - ``make test`` runs ``make`` itself on CI's clean clone, and that ``make`` must end in
+       SIGNOFF OPEN or PASS. The matrix bench comes with the fault matrix, and the fault_catch
+       row stands open until then.
+     - ``release:study:fault_matrix``, ``ufpac:spec:fault_catch``
+   * - U5. survey-all batched abut over the whole kit. signoff names abutment items by row and
+       rule and lays at most 500 junctions, so a batch of 437 cells would lay about 0.1 % of the
+       roughly 425,000 junctions, and no failure would name its cell.
+     - Low
+     - abut keeps one configuration per cell in ``make survey-all`` too. Only lvs and lef
+       batch.
+     - abut already runs one signoff configuration per cell for any glob (T5), and
+       ``tests/signoff_runs.test`` gives a glob of tgmux2_1 and its nwell_gap copy a verdict
+       each. survey-all's per-cell junction counts come with the kit survey.
      - ``release:study:kit_survey``

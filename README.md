@@ -11,29 +11,41 @@ Transmission gates and pass devices give the muxes and XORs fewer devices than t
 | gdiand2_1 | X = A & B | 5 | sky130_fd_sc_hd__and2_1 (5) |
 | ptxnor2_1 | Y = !(A ^ B) | 7 | sky130_fd_sc_hd__xnor2_1 (7) |
 
-`doc/cells/gdiand2_1.md` gives that cell's circuit and the runs that chose it, and the other cells get their pages with the characteriser. `doc/design_review.rst` keeps the findings raised against the plan and what became of each.
+`doc/cells/gdiand2_1.md` gives that cell's circuit and the runs that chose it. The other cells' pages, and the tables of every page, come with the kit comparison, which is not built yet (`release:view:datasheets` in `signoff/pending`). Until then each cell's delay, slew, pin capacitance, energy and leakage stand in the committed Liberty. `doc/design_review.rst` keeps the findings raised against the plan and what became of each.
 
 ## Commands
 
 Both commands run from the repository's root on a machine with the tools below.
 
-    make          # build every drawn cell from its script, write its LEF, run signoff
-    make test     # the tests that CI runs: unit tests, a fresh build, the QA kit and make access on it, characterisation, the swing benches, then signoff
+    make          # build every view from source and run signoff
+    make test     # the tests that CI runs: the unit tests, then make itself, then the QA kit, make access and the swing hand check
 
-`make` builds the layouts into `lib/` (not committed), writes each LEF into `lef/` (Magic's `lef write` with the layout's mcon cuts added under OBS, as the flow's merged kit LEF lists them, and a first line naming `cells/build.tcl`) and then runs `signoff run signoff/ufpac.toml`. The LEF files are committed, so `git diff lef/` after `make` shows a stale copy. A cell script that fails stops the build with Magic's error, and `lib/` keeps the last complete set of layouts.
+`make` builds the layouts into `lib/` and their LEF into `build/lef/`, extracts them with `signoff extract`, characterises them at tt and ss, writes the Liberty, the Verilog and the energy page into `build/`, generates the swing benches into `build/benches/`, and then runs `signoff run signoff/ufpac.toml`. Its last line is signoff's verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` a fresh clone's `make` ends in SIGNOFF OPEN with exit status 0, and anything that fails outside that list ends it in SIGNOFF FAIL. On 8 cores it takes about 3 minutes, most of it characterisation (a fresh clone on 2026-12-20, 3 min 13 s of wall time).
 
-`make test` runs the tcltest suites in `tests/` (plain tclsh, and Magic for the layout suite), builds the cells afresh with their LEF in `build/lef/`, runs every command of the QA kit on them and `make access`, characterises them into `build/liberty/` and `build/verilog/`, writes the swing benches into `build/benches/`, and runs `signoff run signoff/ufpac.toml` whole, which compares the committed LEF with the fresh one. It fails when any of these fails.
+`make` never writes the committed views. signoff's `[[rebuilt]]` items compare each committed LEF, Liberty, Verilog model and swing bench with the one just built, so a script changed without its views fails signoff. After a change, `make views` copies the last build into `lef/`, `liberty/`, `verilog/`, `benches/`, `signoff/swing.toml` and `doc/characterisation.md`, and `git diff` shows what moved.
+
+`make test` runs the tcltest suites in `tests/` (plain tclsh, and Magic for the layout suite) with a line for each suite, then `make`, then every command of the QA kit over the drawn cells, `make access` and `make hand`. It fails when any of these fails. Each stage prints its wall and CPU time (`stage characterisation: wall 146.8 s, cpu 774.0 s user + 30.9 s system`), and long stages print a line for each cell as it finishes.
+
+Two variables narrow or widen a run:
+
+| variable | default | meaning |
+|---|---|---|
+| `CELLS` | every cell marked `drawn` in `cells/library.tcl` | the cells that `make lib`, `make extract`, `make char` and the QA kit targets work on (`make lib CELLS=tgmux2_1`) |
+| `JOBS` | the machine's core count (`nproc`) | how many ngspice sessions `make char` runs side by side |
+
+signoff itself always judges the cells listed in `signoff/ufpac.toml`, so a `make` with fewer `CELLS` ends in SIGNOFF FAIL for the views it did not build.
 
 ## Characterisation
 
 The Liberty in `liberty/` comes from our own ngspice runs on the netlists that `signoff extract` writes, the same ones signoff's arcs check simulates again. `char/char.tcl CELL CORNER` writes one deck for a cell and corner that sweeps every arc over 7 by 7 tables in one ngspice session on one thread, with every input an ideal source and a straight input ramp. The tables take the kit counterpart's own transitions and loads at that corner from the kit's Liberty, and its thresholds (50 % for delay, 20 % and 80 % for slew). A pre-scan at the four corner points of each table picks the slowest side state, and only that state is swept. XOR and XNOR arcs, and the select of tgmux2_1, are split by `when` into their unate halves. gdiand2_1's arcs are also run from both starting levels of its pass node M, and the report says whether the two agree. Pin capacitance is charge over swing in the state that gives the largest value. The same transients give each arc's internal energy, the energy from VPWR and VPB less half the load's CV² at each output edge, so that a rise plus a fall is the supply energy less CV² as signoff's arcs check takes it. An input that can move while the output stands still has its own internal power. Leakage is the power of a DC operating point in every input state, and the cell's leakage is their mean.
 
     make extract   # signoff extract of the drawn cells into build/extracted/
-    make char      # every cell at tt and ss, two at a time (JOBS=2), into build/char/
+    make char      # every cell at tt and ss, JOBS at a time, into build/char/
     make liberty   # build/liberty/ufpac__tt_025C_1v80.lib and ufpac__ss_100C_1v60.lib, build/verilog/ and build/doc/
-    make views     # copies them into liberty/, verilog/ and doc/, which are committed
 
-`char/liberty.tcl` writes each corner's Liberty with a header like the kit's, and `char/verilog.tcl` writes each cell's Verilog model from the tt Liberty, with a `specify` block whose delays are the table entries nearest 0.05 ns and 4 fF. signoff's `[[rebuilt]]` items compare the committed Liberty and Verilog with the ones `make test` has just built. `char/document.tcl` writes `doc/characterisation.md`, which explains the energy figures and gives the energy from every source, held inputs included, beside the supply figure for tgmux2_1 and ptxor2_1. It runs a second simulation of one arc and one leakage state (`doc/review/t2_second_simulation.sp`) and stops when a figure differs from the characteriser's by more than 10 %, so `make liberty` fails then.
+`make char` prints a line when each cell and corner starts, and one when it ends with ngspice's CPU time and a summary of the arcs it swept.
+
+`char/liberty.tcl` writes each corner's Liberty with a header like the kit's, and `char/verilog.tcl` writes each cell's Verilog model from the tt Liberty, with a `specify` block whose delays are the table entries nearest 0.05 ns and 4 fF. signoff's `[[rebuilt]]` items compare the committed Liberty and Verilog with the ones `make` has just built. `char/document.tcl` writes `doc/characterisation.md`, which explains the energy figures and gives the energy from every source, held inputs included, beside the supply figure for tgmux2_1 and ptxor2_1. It runs a second simulation of one arc and one leakage state (`doc/review/t2_second_simulation.sp`) and stops when a figure differs from the characteriser's by more than 10 %, so `make liberty` fails then.
 
 ## Swing benches
 
@@ -42,19 +54,25 @@ Each drawn cell has a swing bench, `benches/swing_CELL.sp`, which signoff runs a
 A deck drives every ordered pair of input vectors as one sequence (12 changes for a two-input cell, 56 for a three-input one), 10 ns apart with 0.1 ns edges and 5 fF on each output, and samples each pass node by its label 2 ns after each change starts. It reads no operating point. A second copy of the cell in the same deck has the pass node held by a source that sweeps from 0 V to the supply, and the switching threshold is where the restoring inverter's output equals its input. Each deck prints, for every pass node, `NODE_low` (the highest low), `NODE_high` (the lowest high), `NODE_threshold`, `NODE_margin_low` (threshold minus highest low) and `NODE_margin_high` (lowest high minus threshold). The rows hold the low and the high to the stated swing, and both margins to at least 0.2 V, at tt and ss.
 
     make benches   # the decks and rows into build/benches/, which signoff's [[rebuilt]] items compare with the committed ones
-    make swing     # copies them into benches/ and signoff/swing.toml, which are committed
     signoff sim signoff/ufpac.toml swing_tgmux2_1 --corner ss   # one bench, while designing
 
-Every pass node of the four drawn cells is driven through a complementary pair, so it swings from rail to rail. `doc/swing_check.md` compares a hand calculation of the level one pass device leaves (VDD less the threshold with body effect, at ss) with a single-device deck, and finds them further apart than the 10 % that check allows, so it stays open in `signoff/pending`.
+Every pass node of the four drawn cells is driven through a complementary pair, so it swings from rail to rail. `doc/swing_check.md` checks the level that one pass device leaves by hand, at ss against a single-device deck. VDD less the threshold with body effect gives the level V1 where the device leaves strong inversion, and the closed form of a node charged by the subthreshold current that follows, V(t) = V1 + n Vt ln(1 + t I1 / (C n Vt)), carries it to the 2 ns sample. `make hand` (`tclsh benches/hand_check.tcl build/hand`) takes I1, n and C from the models in `doc/swing_hand.sp`, evaluates the form for an NMOS-passed high and a PMOS-passed low, and holds each to 10 % of the deck. `make test` runs it. On 2026-12-20 it gave 0.8876 V against 0.871085 V (+1.9 %) and 0.8172 V against 0.835114 V (-2.1 %).
 
 ## QA kit
 
-`ufpac.tcl` checks standard cells on the hd row, ours and the kit's alike. Magic runs it with a command and one or more cells:
+`ufpac.tcl` checks standard cells on the hd row, ours and the kit's alike. Magic runs it with a command and one or more cells. After `make`, for example,
 
-    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ufpac.tcl ports lib/* spice/*.spice
-    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ufpac.tcl grid sky130_fd_sc_hd__inv_1
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ufpac.tcl grid lib/tgmux2_1 sky130_fd_sc_hd__inv_1
 
-A cell is a `.mag` path, with or without the extension, or a kit cell's name, which is read in place from the kit's `mag` folder under `$PDK_ROOT`. Arguments ending in `.spice`, `.sp`, `.cdl` or `.cir` are schematics, and each cell is compared with the `.subckt` of its own name among them.
+prints, among Magic's own messages,
+
+    PASS grid tgmux2_1
+    FAIL grid sky130_fd_sc_hd__inv_1: pin Y: no 0.170 um square of its li1, which spans (0.720, 0.255) to (1.050, 2.465), is centred on an li1 track pair
+    ufpac grid: 2 cells, 1 passed, 1 failed, 0 could not run
+
+and Magic exits with status 1. The kit's inv_1 fails because grid holds every signal pin to our convention of a 0.17 um li1 square on an li1 track pair, and its A and Y pins hold none. The kit's own cells can fail grid and ports on such conventions, which our rules keep and many kit cells do not follow (a pin off the track pairs, or a tap such as sky130_fd_sc_hd__tapvpwrvgnd_1 with no VPB port). Such findings on kit cells are reported as they are and are not required to be zero. The same command with `ports lib/* spice/*.spice` passes every drawn cell, comparing each with its schematic's `.subckt` line.
+
+A cell is a `.mag` path, with or without the extension and with or without a trailing slash, or a kit cell's name, with or without `.mag`, which is read in place from the kit's `mag` folder under `$PDK_ROOT`. A folder is not a cell, so `ufpac.tcl ports lib` could not run (exit status 2) and writes no report. Arguments ending in `.spice`, `.sp`, `.cdl` or `.cir` are schematics, and each cell is compared with the `.subckt` of its own name among them.
 
 | command | what fails |
 |---|---|
@@ -62,20 +80,31 @@ A cell is a `.mag` path, with or without the extension, or a kit cell's name, wh
 | grid | a height other than 2.72 um, a width that is not a whole number of 0.46 um sites, VGND and VPWR met1 rails that are not 0.48 um wide centred on y = 0 and 2.72 um across the full width, a signal pin whose li1 holds no 0.17 um square centred on an li1 track pair (read from `$FLOW_HOME/platforms/sky130hd/make_tracks.tcl` at each run), and areaid.standardc that does not cover the boundary in the GDS Magic writes |
 | wells | placed in hd rows beside itself, its mirror, the tap and three kit cells, with flipped rows above and below: a break in nwell across any junction, a stretch of the cell's own edge left bare by nsdm and psdm where the row template's edge has an implant (y = -0.19 to 1.015 um and 1.355 to 2.91 um), and an nwell region with no n tap or a substrate with no p tap, judged on the GDS Magic writes; a cell that is not one row high cannot be placed and is an error |
 | lvs | what signoff's lvs check fails, each cell against the schematic whose `.subckt` has its name, in one signoff run for all the cells given |
-| lef | what signoff's lef check fails, in one signoff run for all the cells given, and any LEF pin whose shapes on a layer differ from the paint Magic selects as that port's net from its label (the routing layers, or the well for a label on a well); layout mcon cuts that the LEF lacks are listed as a finding, which does not fail the cell |
+| lef | what signoff's lef check fails, in one signoff run for all the cells given, and any LEF pin whose shapes on a layer differ from the paint Magic selects as that port's net from its label (the routing layers, or the well for a label on a well); layout mcon cuts that the LEF lacks are listed as a finding, which does not fail the cell, and a LEF that holds every cut gets a passing cuts line |
 | abut | what signoff's drc and abutment checks fail, in one signoff run for each cell, and Magic's full rules or the kit's KLayout deck on our own tap-framed 3 by 3 mirrored array when signoff's placed array leaves out one of its eight neighbour positions |
 
-Each cell gets a report, `build/ufpac/COMMAND/CELL.rpt` under the current folder, with one line for every check (its verdict and what it measured, or why it did not run) and a last line `PASS COMMAND CELL`, `FAIL COMMAND CELL` or `ERROR COMMAND CELL`. ports also writes the port order as created to `build/ufpac/ports/CELL.order`. lvs, lef and abut write their signoff configurations into `build/ufpac/COMMAND/run/`, named `qa-lvs`, `qa-lef` and `qa-abut-CELL` so that no row of `signoff/pending` applies to them, and take each item's verdict from `build/signoff/NAME/report.json`, quoting its text. lvs and abut hand signoff `lef/CELL.lef` beside the cell's folder. lef takes a LEF given as an argument when it holds the cell's MACRO, else `lef/CELL.lef`, else for a kit cell the flow's merged `sky130_fd_sc_hd_merged.lef`, and it takes the schematic as lvs does, else `spice/CELL.spice` beside the cell's folder. The console gets the same verdict line for each cell, with the first failing check, and a count at the end, among Magic's own messages. Magic exits with 0 when every check of every cell passed, 1 when one failed and 2 when one could not run: an unknown command, no cell, a pattern that matched nothing, a missing or unreadable file, a garbled `.mag`, a kit name the kit lacks, unreadable tracks, or PDK_ROOT or FLOW_HOME unset.
+Each cell gets a report, `build/ufpac/COMMAND/CELL.rpt` under the current folder, with one line for every check (its verdict and what it measured, or why it did not run) and a last line `PASS COMMAND CELL`, `FAIL COMMAND CELL` or `ERROR COMMAND CELL`. ports also writes the port order as created to `build/ufpac/ports/CELL.order`. lvs, lef and abut write their signoff configurations into `build/ufpac/COMMAND/run/`, named `qa-lvs`, `qa-lef` and `qa-abut-CELL` so that no row of `signoff/pending` applies to them, and take each item's verdict from `build/signoff/NAME/report.json`, quoting its text. lvs and abut hand signoff `lef/CELL.lef` beside the cell's folder. lef takes a LEF given as an argument when it holds the cell's MACRO, else `lef/CELL.lef`, else for a kit cell the flow's merged `sky130_fd_sc_hd_merged.lef`, and it takes the schematic as lvs does, else `spice/CELL.spice` beside the cell's folder. The console gets the same verdict line for each cell as soon as that cell is judged, with the first failing check, and a count at the end, among Magic's own messages. Magic exits with 0 when every check of every cell passed, 1 when one failed and 2 when one could not run: an unknown command, no cell, a pattern that matched nothing, a missing or unreadable file, a garbled `.mag`, a kit name the kit lacks, unreadable tracks, or PDK_ROOT or FLOW_HOME unset.
 
 Give the rc file's path through `$PDK_ROOT` as above. When PDK_ROOT is unset and the path is written out in full, `sky130A.magicrc` cannot find its tech file and Magic quits with exit status 0 before `ufpac.tcl` runs, so no check is made and nothing says so.
 
 A `.mag` outside `$PDK_ROOT` that carries GDS_FILE, GDS_START or GDS_END would be written by Magic as those bytes of the kit's GDS rather than as its paint. Such a cell is judged from a scratch copy without them, and its report says so.
 
-`make ports`, `make grid`, `make wells`, `make lvs`, `make abut` and `make lef-check` run each command over the drawn cells (`make lef` writes the LEFs), and `make test` runs all six.
+`make ports`, `make grid`, `make wells`, `make lvs`, `make abut` and `make lef-check` run each command over the drawn cells in `lib/` (`make lib` builds them), and `make test` runs all six.
 
 `make access` lays a small block of four packed hd rows in which every drawn cell and its kit counterpart appear in all four orientations, among kit inverters, NAND gates and taps, with every signal pin on a net. OpenROAD reads the platform's tech LEF, the flow's merged kit LEF and our `lef/CELL.lef` (no Liberty), takes the tracks from the platform's `make_tracks.tcl`, and runs pin access, global routing and detailed routing on one thread with a fixed count of router iterations. `build/ufpac/access/report.rpt` gives the access points of every signal pin in the N, FN, FS and S orientations, each pin with none, and the router's violation count, and ends with `PASS access`, `FAIL access` or `ERROR access` (exit status 0, 1 or 2). A pin with no access point stops OpenROAD's pin access, so the script takes that pin off its net, runs pin access again and routes the rest.
 
 `faults/generate.tcl CELL FAULT` prints a patch that plants one fault in a copy of a cell's layout script (label_on_subcell, rail_erased, pin_off_track, select_swapped, nwell_gap, and lef_pin_moved in the committed LEF). The patches for tgmux2_1 are committed in `tests/faults/`, and signoff's faults check plants each one and expects the QA kit command named in `signoff/ufpac.toml` to catch it.
+
+## Adding a cell
+
+A new cell needs four things in the repository, and the build and signoff's lvs check that they agree.
+
+1. An entry in `cells/library.tcl`, the one table of cells: its function and Liberty `logic`, its `ports` in the kit's order (inputs, then VGND VNB VPB VPWR, then outputs, as in `A0 A1 S VGND VNB VPB VPWR X`), the `directions` of its signal pins, its `pass_nodes`, and for each pass node a `swing` entry with the logic level the node carries, the net its restoring inverter drives (`restores`) and the stated swing (`low`, `high`). The kit counterpart, its width in sites, the row bound and the target width go there too. `drawn 1` puts the cell in every target's default `CELLS`.
+2. A layout script, `cells/CELL.tcl`. `ufpac::cell_begin CELL SITES` draws the row template (rails, nwell, the implant and hvtp hints and the boundary), `ufpac::strip` and `ufpac::strip_at` draw the device rows, and `ufpac::pin NAME I J` puts a signal pin on li1 track pair (I, J). Each pass node, and each restoring inverter's output that is not a port, must be labelled with `ufpac::node NAME X Y` on its li1, or `make lib` stops with the missing name. The template labels the ports in the order of the library's entry, so Magic numbers them that way.
+3. A hand-written schematic, `spice/CELL.spice`, whose `.subckt CELL` line has the same port order. It is never derived from the layout.
+4. The cell's name in the `[library] cells` list of `signoff/ufpac.toml`, which is edited by hand. signoff judges only the cells listed there, and the matching `release:cell:CELL` row leaves `signoff/pending` once the cell passes.
+
+While drawing, `make lib CELLS=CELL` builds that cell alone into `lib/`, and `make ports grid wells lvs abut lef-check CELLS=CELL` runs the QA kit on it. Then `make` builds every view of every cell. Its first run fails the new cell's lef and rebuilt items, because the cell has no committed views yet. `make views` copies its LEF, Liberty, Verilog model and swing bench into their committed places, and a second `make` and `make test` run what CI runs.
 
 ## Sign-off
 

@@ -2,7 +2,7 @@
 
 gdiand2_1 is a two-input AND (X = A & B) on 5 sites (2.30 um by 2.72 um), the width of its kit counterpart sky130_fd_sc_hd__and2_1. Its core is a GDI cell on gate A whose PMOS side is tied to VPWR and whose NMOS side takes BB, the complement of B. The pass node M therefore carries !(A & B), and one inverter restores it to X. A PMOS on B pulls M up in the one state where only the GDI's NMOS would pass a high, so M swings from rail to rail in every state and the cell needs no keeper.
 
-This page starts the cell's datasheet. Its delay, slew, capacitance, energy and leakage tables come with the characteriser.
+This page starts the cell's datasheet. The cell's delay, slew, pin capacitance, energy and leakage at tt and ss stand in the committed Liberty (`liberty/ufpac__tt_025C_1v80.lib` and `liberty/ufpac__ss_100C_1v60.lib`), and their tables come to this page with the kit comparison.
 
 ## Pins
 
@@ -79,7 +79,7 @@ These are schematic figures. The swing bench `benches/swing_gdiand2_1.sp` drives
 | threshold minus highest low | 0.733 V | 0.797 V |
 | lowest high minus threshold | 0.867 V | 1.003 V |
 
-Because M is driven to a rail in every state, its starting level does not depend on the order of the inputs. The characteriser's two-history run of each GDI arc should therefore give one delay for this cell.
+Because M is driven to a rail in every state, its starting level does not depend on the order of the inputs. The characteriser's two-history run of each GDI arc bears this out. Every table point of both arcs gives the same delay from either starting level to within the arcs check's 5 % or 2 ps, and where the two differ most (A falling, 0.01 ns transition, heaviest load) they are 1.87121 ns and 1.87133 ns at ss and 0.64831 ns and 0.6483 ns at tt. M starts from 1.6 V or 0 V at ss in both histories. These figures come from `make char` on 2026-12-20 (`tclsh char/char.tcl gdiand2_1 ss` and `tt`, read from its console summary).
 
 ## Bodies and body effect
 
