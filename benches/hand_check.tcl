@@ -2,6 +2,9 @@
 # model figures of doc/swing_hand.sp and held to 10 % of the 2 ns levels of doc/swing_check.sp.
 # Usage: tclsh benches/hand_check.tcl OUTFOLDER (writes OUTFOLDER/report.txt, exits 0, 1 or 2)
 
+# ngspice runs and file helpers of the characteriser
+source [file join [file dirname [file dirname [file normalize [info script]]]] char char.tcl]
+
 namespace eval ufpac::hand {
     variable limit_percent 10
     variable boltzmann 1.380649e-23
@@ -140,32 +143,12 @@ proc ufpac::hand::verdict {differences limit} {
     return [expr {[within [dict get $differences [worst $differences]] $limit] ? "PASS" : "FAIL"}]
 }
 
-proc ufpac::hand::read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc ufpac::hand::write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# Runs a deck in its own folder with the settings of signoff's runs, and returns the log.
+# Runs a deck in its own folder as the characteriser runs its decks, and returns the log.
 proc ufpac::hand::run_deck {deck folder} {
     file delete -force $folder
     file mkdir $folder
     file copy $deck [file join $folder deck.sp]
-    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    set status [catch {exec bash -c {cd "$1" && ngspice -b deck.sp >ngspice.log 2>&1} bash $folder} message]
-    set log [file join $folder ngspice.log]
-    set text [expr {[file readable $log] ? [read_text $log] : ""}]
-    if {$status} {
-        set lines [split [string trimright $text \n] \n]
-        error "ngspice failed on $deck ($message); its last lines:\n[join [lrange $lines end-9 end] \n]"
-    }
+    set text [lindex [ufpac::char::run_deck $folder] 0]
     if {[regexp -line {^\s*Error.*$} $text line]} {
         error "ngspice reported on $deck: $line"
     }
@@ -197,8 +180,8 @@ proc ufpac::hand::evaluate {root hand_log level_log} {
     variable deck_figures
     variable devices
 
-    set hand_text [read_text [file join $root doc swing_hand.sp]]
-    set level_text [read_text [file join $root doc swing_check.sp]]
+    set hand_text [ufpac::char::read_text [file join $root doc swing_hand.sp]]
+    set level_text [ufpac::char::read_text [file join $root doc swing_check.sp]]
     set hand [parse $hand_log $hand_figures]
     set levels [parse $level_log $deck_figures]
 
@@ -287,7 +270,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     } else {
         lassign $found status text
     }
-    ufpac::hand::write_text [file join $out report.txt] "$text\n$status hand_check\n"
+    ufpac::char::write_file [file join $out report.txt] "$text\n$status hand_check\n"
     puts "$text\n$status hand_check"
     exit [dict get {PASS 0 FAIL 1 ERROR 2} $status]
 }

@@ -12,7 +12,7 @@ source [file join $root benches hand_check.tcl]
 
 proc case_text {name} {
     global cases
-    return [ufpac::hand::read_text [file join $cases $name.txt]]
+    return [ufpac::char::read_text [file join $cases $name.txt]]
 }
 
 proc evaluate_cases {hand_case level_case} {
@@ -147,8 +147,8 @@ test evaluate-moved-sample {a level deck that no longer samples 2 ns after its s
     file delete -force $fake
     file mkdir [file join $fake doc]
     file copy [file join $root doc swing_hand.sp] [file join $fake doc]
-    ufpac::hand::write_text [file join $fake doc swing_check.sp] \
-        [string map {at=12n at=13n} [ufpac::hand::read_text [file join $root doc swing_check.sp]]]
+    ufpac::char::write_file [file join $fake doc swing_check.sp] \
+        [string map {at=12n at=13n} [ufpac::char::read_text [file join $root doc swing_check.sp]]]
 } -body {
     ufpac::hand::evaluate $fake [case_text complete] [case_text levels]
 } -returnCodes error -result {doc/swing_check.sp no longer steps Vn at 10 ns and samples nfet_high at 12 ns}
