@@ -21,10 +21,11 @@ proc evaluate_cases {hand_case level_case} {
 }
 
 # closed form
-# By hand: with n Vt = 1.5625 x 0.032 = 0.05 V, t I1 / (C n Vt) = 2e-9 x 4.5e-7 / (2e-15 x 0.05)
+# Worked in full, apart from the code: with n Vt = 1.5625 x 0.032 = 0.05 V,
+# t I1 / (C n Vt) = 2e-9 x 4.5e-7 / (2e-15 x 0.05)
 # = 9, so V = 0.7 + 0.05 ln 10 = 0.7 + 0.05 x 2.302585 = 0.815129 V rising, and
 # 0.9 - 0.115129 = 0.784871 V falling.
-test closed-form-rising {the closed form at one point worked by hand} -body {
+test closed-form-rising {the closed form at the point worked above} -body {
     format %.6f [ufpac::hand::closed_form 0.7 4.5e-7 1.5625 0.032 2e-15 2e-9 1]
 } -result 0.815129
 
@@ -45,12 +46,12 @@ test closed-form-bad-sign {a sign other than 1 or -1 fails} -body {
 } -returnCodes error -result {the sign must be 1 or -1, not 0}
 
 # Vt and n
-# By hand: k T / q = 8.617333e-5 eV/K x 373.15 K = 0.032156 V.
+# Worked in full, apart from the code: k T / q = 8.617333e-5 eV/K x 373.15 K = 0.032156 V.
 test thermal-voltage {kT/q at 100 C} -body {
     format %.6f [ufpac::hand::thermal_voltage 100]
 } -result 0.032156
 
-# By hand: 0.02 / (0.032 ln 1.5) = 0.02 / (0.032 x 0.405465) = 1.5414.
+# Worked in full, apart from the code: 0.02 / (0.032 ln 1.5) = 0.02 / (0.032 x 0.405465) = 1.5414.
 test slope-factor {n from two currents a factor 1.5 apart over 20 mV} -body {
     format %.4f [ufpac::hand::slope_factor 0.02 0.032 1.5e-6 1e-6]
 } -result 1.5414

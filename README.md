@@ -56,7 +56,7 @@ A deck drives every ordered pair of input vectors as one sequence (12 changes fo
     make benches   # the decks and rows into build/benches/, which signoff's [[rebuilt]] items compare with the committed ones
     signoff sim signoff/ufpac.toml swing_tgmux2_1 --corner ss   # one bench, while designing
 
-Every pass node of the four drawn cells is driven through a complementary pair, so it swings from rail to rail. `doc/swing_check.md` checks the level that one pass device leaves by hand, at ss against a single-device deck. VDD less the threshold with body effect gives the level V1 where the device leaves strong inversion, and the closed form of a node charged by the subthreshold current that follows, V(t) = V1 + n Vt ln(1 + t I1 / (C n Vt)), carries it to the 2 ns sample. `make hand` (`tclsh benches/hand_check.tcl build/hand`) takes I1, n and C from the models in `doc/swing_hand.sp`, evaluates the form for an NMOS-passed high and a PMOS-passed low, and holds each to 10 % of the deck. `make test` runs it. On 2026-12-20 it gave 0.8876 V against 0.871085 V (+1.9 %) and 0.8172 V against 0.835114 V (-2.1 %).
+Every pass node of the four drawn cells is driven through a complementary pair, so it swings from rail to rail. `doc/swing_check.md` compares a hand calculation of the level that one pass device leaves with a single-device deck at ss. VDD less the threshold with body effect gives the level V1 where the device leaves strong inversion, and the closed form of a node charged by the subthreshold current that follows, V(t) = V1 + n Vt ln(1 + t I1 / (C n Vt)), carries it to the 2 ns sample. `make hand` (`tclsh benches/hand_check.tcl build/hand`) takes I1, n and C from the models in `doc/swing_hand.sp`, evaluates the form for an NMOS-passed high and a PMOS-passed low, and holds each to 10 % of the deck. `make test` runs it. On 2026-12-20 it gave 0.8876 V against 0.871085 V (+1.9 %) and 0.8172 V against 0.835114 V (-2.1 %).
 
 ## QA kit
 
@@ -102,7 +102,7 @@ A new cell needs four things in the repository, and the build and signoff's lvs 
 1. An entry in `cells/library.tcl`, the one table of cells: its function and Liberty `logic`, its `ports` in the kit's order (inputs, then VGND VNB VPB VPWR, then outputs, as in `A0 A1 S VGND VNB VPB VPWR X`), the `directions` of its signal pins, its `pass_nodes`, and for each pass node a `swing` entry with the logic level the node carries, the net its restoring inverter drives (`restores`) and the stated swing (`low`, `high`). The kit counterpart, its width in sites, the row bound and the target width go there too. `drawn 1` puts the cell in every target's default `CELLS`.
 2. A layout script, `cells/CELL.tcl`. `ufpac::cell_begin CELL SITES` draws the row template (rails, nwell, the implant and hvtp hints and the boundary), `ufpac::strip` and `ufpac::strip_at` draw the device rows, and `ufpac::pin NAME I J` puts a signal pin on li1 track pair (I, J). Each pass node, and each restoring inverter's output that is not a port, must be labelled with `ufpac::node NAME X Y` on its li1, or `make lib` stops with the missing name. The template labels the ports in the order of the library's entry, so Magic numbers them that way.
 3. A hand-written schematic, `spice/CELL.spice`, whose `.subckt CELL` line has the same port order. It is never derived from the layout.
-4. The cell's name in the `[library] cells` list of `signoff/ufpac.toml`, which is edited by hand. signoff judges only the cells listed there, and the matching `release:cell:CELL` row leaves `signoff/pending` once the cell passes.
+4. The cell's name in the `[library] cells` list of `signoff/ufpac.toml`, which no script writes. signoff judges only the cells listed there, and the matching `release:cell:CELL` row leaves `signoff/pending` once the cell passes.
 
 While drawing, `make lib CELLS=CELL` builds that cell alone into `lib/`, and `make ports grid wells lvs abut lef-check CELLS=CELL` runs the QA kit on it. Then `make` builds every view of every cell. Its first run fails the new cell's lef and rebuilt items, because the cell has no committed views yet. `make views` copies its LEF, Liberty, Verilog model and swing bench into their committed places, and a second `make` and `make test` run what CI runs.
 
