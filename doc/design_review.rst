@@ -129,8 +129,9 @@ the row template, the QA kit's commands, the widths and the budget.
        core-minutes (100 in all, 45 for characterisation), and each stage prints its wall and
        CPU time.
      - ``make test`` prints the wall and CPU time of each stage, characterisation included.
-       The four drawn cells at tt and ss take about 564 s of ngspice CPU time, 9.4 of the 45
-       core-minutes. ``tests/char.test`` gives the pre-scan two side states of unequal delay in
+       In CI's run of 2026-12-20 on a clean clone of 4fbd3f4 pinned to 2 cores, the four drawn
+       cells at tt and ss took 813 s of ngspice CPU time, 13.6 of the 45 core-minutes, and the
+       stage 817 s. ``tests/char.test`` gives the pre-scan two side states of unequal delay in
        both orders. The kit counterparts' 3 by 3 runs come with the kit comparison.
      - ``release:study:kit_comparison``
    * - R6. Six width targets were below what the circuits need. A lower bound on one device row

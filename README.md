@@ -20,11 +20,11 @@ Both commands run from the repository's root on a machine with the tools below.
     make          # build every view from source and run signoff
     make test     # the tests that CI runs: the unit tests, then make itself, then the QA kit, make access and the swing hand check
 
-`make` builds the layouts into `lib/` and their LEF into `build/lef/`, extracts them with `signoff extract`, characterises them at tt and ss, writes the Liberty, the Verilog and the energy page into `build/`, generates the swing benches into `build/benches/`, and then runs `signoff run signoff/ufpac.toml`. Its last line is signoff's verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` a fresh clone's `make` ends in SIGNOFF OPEN with exit status 0, and anything that fails outside that list ends it in SIGNOFF FAIL. On 8 cores it takes about 3 minutes, most of it characterisation (a fresh clone on 2026-12-20, 3 min 13 s of wall time).
+`make` builds the layouts into `lib/` and their LEF into `build/lef/`, extracts them with `signoff extract`, characterises them at tt and ss, writes the Liberty, the Verilog and the energy page into `build/`, generates the swing benches into `build/benches/`, and then runs `signoff run signoff/ufpac.toml`. Its last line is signoff's verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` a fresh clone's `make` ends in SIGNOFF OPEN with exit status 0, and anything that fails outside that list ends it in SIGNOFF FAIL. On 2026-12-20 a clean clone of 4fbd3f4 with an empty HOME took 4 min 11 s for `make` on 6 cores and 13 min 9 s for `.ci/run` pinned to 2 cores, of which characterisation took 417 s of wall time and 817 s of CPU.
 
 `make` never writes the committed views. signoff's `[[rebuilt]]` items compare each committed LEF, Liberty, Verilog model and swing bench with the one just built, so a script changed without its views fails signoff. After a change, `make views` copies the last build into `lef/`, `liberty/`, `verilog/`, `benches/`, `signoff/swing.toml` and `doc/characterisation.md`, and `git diff` shows what moved.
 
-`make test` runs the tcltest suites in `tests/` (plain tclsh, and Magic for the layout suite) with a line for each suite, then `make`, then every command of the QA kit over the drawn cells, `make access` and `make hand`. It fails when any of these fails. Each stage prints its wall and CPU time (`stage characterisation: wall 146.8 s, cpu 774.0 s user + 30.9 s system`), and long stages print a line for each cell as it finishes.
+`make test` runs the tcltest suites in `tests/` (plain tclsh, and Magic for the layout suite) with a line for each suite, then `make`, then every command of the QA kit over the drawn cells, `make access` and `make hand`. It fails when any of these fails. Each stage prints its wall and CPU time (`stage characterisation: wall 417.161 s, cpu 786.161 s user + 30.955 s system` in that 2-core run), and long stages print a line for each cell as it finishes.
 
 Two variables narrow or widen a run:
 
