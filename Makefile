@@ -48,7 +48,7 @@ extract:
 # one ngspice session for each cell and corner, run side by side
 char:
 	@rm -rf build/char
-	$(call timed,characterisation,$(MAKE) --no-print-directory -j$(JOBS) $(CHAR))
+	$(call timed,characterisation,$(MAKE) -j$(JOBS) $(CHAR))
 
 $(CHAR): build/char/%.tcl:
 	@tclsh char/char.tcl $(notdir $*) $(patsubst %/,%,$(dir $*))
@@ -83,7 +83,7 @@ ports grid wells lvs abut:
 	$(call timed,ufpac $@,set -o pipefail; $(MAGIC) ufpac.tcl $@ $(CELLS:%=lib/%) $(if $(filter ports lvs,$@),$(CELLS:%=spice/%.spice)) </dev/null 2>&1 \
 		| grep --line-buffered -E '^(PASS|FAIL|ERROR|ufpac) ')
 
-# the QA kit's lef command, named apart from the lef target that writes the LEFs
+# the QA kit's lef command, named lef-check so that it reads as a check and not as a build of the LEFs
 lef-check:
 	$(call timed,ufpac lef,set -o pipefail; $(MAGIC) ufpac.tcl lef $(CELLS:%=lib/%) </dev/null 2>&1 \
 		| grep --line-buffered -E '^(PASS|FAIL|ERROR|ufpac) ')
