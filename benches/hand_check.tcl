@@ -167,7 +167,7 @@ proc ufpac::hand::check {root out} {
     regexp {ngspice-\S+} $version version
     lassign [evaluate $root $hand_log $level_log] status lines
     set header [list "hand_check report, written by benches/hand_check.tcl" \
-        "runs: ngspice -b deck.sp ($version, .spiceinit: set ngbehavior=hsa, set ng_nomodcheck, set num_threads=1)" \
+        "runs: ngspice -b deck.sp ($version), with the characteriser's .spiceinit" \
         "  in [file join $out swing_hand] (doc/swing_hand.sp) and [file join $out swing_check] (doc/swing_check.sp)"]
     return [list $status [join [concat $header $lines] \n]]
 }

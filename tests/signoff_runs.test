@@ -29,8 +29,10 @@ proc build_tree {name {patch ""}} {
 }
 
 # Runs ufpac.tcl in folder with stdin from /dev/null, the stand-in signoff first on PATH when
-# a report is given, and returns the exit status and the console.
-proc ufpac {folder arguments {report ""}} {
+# a report is given, and reads the console through a pipe line by line, as CI's log reads it.
+# Returns the exit status and each of the kit's lines with the signoff reports of
+# configurations matching pattern that stood in folder when the line arrived.
+proc ufpac_lines {folder arguments {report ""} {pattern ""}} {
     global root magicrc cases
     set environment {}
     if {$report ne ""} {
@@ -39,34 +41,16 @@ proc ufpac {folder arguments {report ""}} {
     file mkdir $folder
     set here [pwd]
     cd $folder
-    set status [catch {exec {*}$environment magic -dnull -noconsole -rcfile $magicrc \
-        [file join $root ufpac.tcl] {*}$arguments </dev/null 2>@1} console options]
-    cd $here
-    set code 0
-    if {$status} {
-        lassign [dict get $options -errorcode] kind pid code
-        if {$kind ne "CHILDSTATUS"} {
-            error "magic did not run: $console"
-        }
-    }
-    return [list $code [lsearch -all -inline -regexp [split $console \n] {^(PASS|FAIL|ERROR|ufpac) }]]
-}
-
-# Runs ufpac.tcl as ufpac does, but reads the console through a pipe line by line, as CI's
-# log reads it. Returns the exit status and each of the kit's lines with the signoff reports
-# of configurations matching pattern that stood in folder when the line arrived.
-proc ufpac_piped {folder arguments pattern} {
-    global root magicrc
-    file mkdir $folder
-    set here [pwd]
-    cd $folder
-    set pipe [open |[list magic -dnull -noconsole -rcfile $magicrc [file join $root ufpac.tcl] {*}$arguments \
-        </dev/null 2>@1]]
+    set pipe [open |[list {*}$environment magic -dnull -noconsole -rcfile $magicrc \
+        [file join $root ufpac.tcl] {*}$arguments </dev/null 2>@1]]
     cd $here
     set lines {}
     while {[gets $pipe line] >= 0} {
         if {[regexp {^(PASS|FAIL|ERROR|ufpac) } $line]} {
-            set reports [glob -nocomplain -tails -directory [file join $folder build signoff] $pattern/report.json]
+            set reports {}
+            if {$pattern ne ""} {
+                set reports [glob -nocomplain -tails -directory [file join $folder build signoff] $pattern/report.json]
+            }
             lappend lines [list $line [lsort [lmap path $reports {file dirname $path}]]]
         }
     }
@@ -78,6 +62,12 @@ proc ufpac_piped {folder arguments pattern} {
         }
     }
     return [list $code $lines]
+}
+
+# The exit status and the kit's console lines.
+proc ufpac {folder arguments {report ""}} {
+    lassign [ufpac_lines $folder $arguments $report] code pairs
+    return [list $code [lmap pair $pairs {lindex $pair 0}]]
 }
 
 proc report {folder command cell} {
@@ -118,7 +108,7 @@ test lvs-clean {signoff's lvs items on tgmux2_1 pass, quoted in the report} -bod
 } -result [list {0 {{PASS lvs tgmux2_1} {ufpac lvs: 1 cells, 1 passed, 0 failed, 0 could not run}}} \
     [list {PASS     lvs tgmux2_1         signoff says "10 devices and 8 ports match"}]]
 
-set piped [ufpac_piped $folder [list abut {*}[lsort [glob [file join $folder glob *.mag]]]] qa-abut-*]
+set piped [ufpac_lines $folder [list abut {*}[lsort [glob [file join $folder glob *.mag]]]] "" qa-abut-*]
 set abut [list [lindex $piped 0] [lmap pair [lindex $piped 1] {lindex $pair 0}]]
 test abut-glob {a glob of a good cell and its nwell_gap copy gives PASS and FAIL} -body {
     list [lindex $abut 0] [lsearch -all -inline -regexp [lindex $abut 1] {^(PASS|FAIL|ERROR) abut tgmux2_1(_gap)?( |:|$)}] \
