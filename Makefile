@@ -3,7 +3,8 @@
 SHELL := /bin/bash
 MAKEFLAGS += --no-print-directory
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := $(shell tclsh cells/drawn.tcl)
+DRAWN := $(shell tclsh cells/drawn.tcl)
+CELLS := $(DRAWN)
 STAGE := build/stage
 CORNERS := tt ss
 CHAR := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.tcl))
@@ -14,15 +15,17 @@ define timed
 	@TIMEFORMAT=$$'stage $(1): wall %R s, cpu %U s user + %S s system'; time ( $(2) )
 endef
 
-.PHONY: all lib unit ports grid wells lvs abut lef-check access extract char liberty views benches hand test signoff clean
+.PHONY: all lib gds unit ports grid wells lvs abut lef-check access extract char liberty views benches hand block test signoff clean
 
 # every view that signoff compares, built afresh, then signoff itself
 all:
 	$(MAKE) lib
+	$(MAKE) gds
 	$(MAKE) extract
 	$(MAKE) char
 	$(MAKE) liberty
 	$(MAKE) benches
+	$(MAKE) block
 	$(MAKE) signoff
 
 # Cells are built into a stage folder and moved into lib/ only when every script ran, so a
@@ -35,6 +38,12 @@ lib:
 	@mkdir -p lib build/lef
 	@rm -f lib/*.mag build/lef/*.lef
 	@mv $(STAGE)/lib/*.mag lib/ && mv $(STAGE)/lef/*.lef build/lef/ && rm -rf $(STAGE)
+
+# GDS of the drawn cells, written by Magic from lib/, for the flow's ADDITIONAL_GDS
+gds:
+	@rm -rf build/gds
+	$(call timed,gds,$(MAGIC) cells/gds.tcl lib build/gds $(CELLS) </dev/null >build/gds.log 2>&1 \
+		|| { grep -E '^ERROR' build/gds.log >&2; exit 1; })
 
 unit:
 	$(call timed,unit tests,tclsh tests/all.tcl)
@@ -93,6 +102,25 @@ access:
 	@mkdir -p build/ufpac/access
 	$(call timed,access,set -o pipefail; UFPAC_CELLS="$(CELLS)" openroad -exit -no_init -threads 1 \
 		-log build/ufpac/access/openroad.log access/access.tcl </dev/null 2>&1 | grep --line-buffered -E '^(PASS|FAIL|ERROR) access')
+
+# The block, placed and routed by OpenROAD-flow-scripts with the committed LEF and Liberty and
+# the GDS just written, then simulated and timed at tt and ss. Each flow step prints a line as
+# it ends. The report judges the simulation and the timing, so it runs whatever they gave, and
+# its last line is PASS block, FAIL block or ERROR block.
+FLOW_RESULTS := build/block/results/sky130hd/ufpac_block/base
+block:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 2; }
+	@for cell in $(DRAWN); do test -f build/gds/$$cell.gds || { echo "no build/gds/$$cell.gds (make gds writes it)" >&2; exit 2; }; done
+	@rm -rf build/block && mkdir -p build/block
+	$(call timed,block,set -o pipefail; tclsh block/check_netlist.tcl block/ufpac_block.v \
+		&& MAKEFLAGS= make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk </dev/null 2>&1 \
+		| tee build/block/flow.log | awk -f block/steps.awk \
+		&& cp $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.gds $(FLOW_RESULTS)/6_final.v build/block/ \
+		&& { tclsh block/simulate.tcl build/block/6_final.v build/block/function.txt; \
+			BLOCK_ODB=build/block/6_final.odb BLOCK_SDC=$(FLOW_RESULTS)/6_final.sdc BLOCK_SPEF=$(FLOW_RESULTS)/6_final.spef \
+			BLOCK_RAW=build/block/timing.txt openroad -exit -no_init -threads 1 block/timing.tcl >build/block/timing.log 2>&1; \
+			tclsh block/report.tcl build/block/timing.txt build/block/logs/sky130hd/ufpac_block/base/5_2_route.log \
+				build/block/function.txt build/block/report.rpt; })
 
 signoff:
 	$(call timed,signoff,signoff run signoff/ufpac.toml)

@@ -14,9 +14,11 @@ commands, ``make access`` and the generator's six faults are built, and so are t
 characteriser, the Liberty at tt and ss with its delay, slew, capacitance, energy and
 leakage, and the swing benches of the four cells with their spec rows. ``make`` builds every
 view that signoff compares, the Liberty, the Verilog and the swing benches included, and
-``make test`` runs ``make`` itself. The fault matrix, the routed block and its diffusion-input
-study, the kit survey with the exact wells, lef and grid rules, the kit comparison, the
-datasheets and the other six cells are not built yet.
+``make test`` runs ``make`` itself. ``make`` also places and routes the block in ``block/``
+with OpenROAD-flow-scripts, and signoff's routed check passes it (DRC in Magic and the kit's
+KLayout deck, and LVS). The block's diffusion-input study, the fault matrix, the kit survey with
+the exact wells, lef and grid rules, the kit comparison, the datasheets and the other six cells
+are not built yet.
 
 The second review's cases, and the choice of gdiand2_1's circuit after the third, were simulated
 with short ngspice decks in ``doc/review/``. Each deck runs from the repository's root as
@@ -257,8 +259,9 @@ S3 would have failed the arcs check, and the rows below give the rules that repl
        through kit drivers.
      - The characteriser drives every input with an ideal source, and signoff's arcs check
        passes every delay, slew and capacitance item of the four drawn cells at tt and ss in
-       each CI run. The routed block's study carries the spec row.
-     - ``ufpac:routed:*``, ``release:study:sta_against_spice``, ``release:view:datasheets``
+       each CI run. The routed block is built, and its diffusion-input study, which carries the
+       spec row, is not.
+     - ``release:study:sta_against_spice``, ``release:view:datasheets``
    * - S3. Energy from the supplies misses what a pass cell draws through its held inputs. The
        case holds. In tgmux2_1 at tt with A0 = 0 and A1 = 1 held, one select cycle takes
        32.9 fJ from VPWR and 8.5 fJ from A1's source, 21 % of the total, and the pass node
@@ -409,8 +412,10 @@ faults.
        each LEF lists every cut of its layout and no other. ``tests/signoff_runs.test`` runs lef
        on tgmux2_1 with a copy of its LEF that has no cuts, which passes with the finding of 25
        missing cuts. ``make access`` routes the drawn cells with these LEFs and finds no
-       violation. The routed block's DRC comes with the block.
-     - ``ufpac:routed:*``
+       violation. The routed block (``make block``) is built with these LEFs, and signoff's
+       routed check finds no DRC violation in its GDS, in Magic or in the kit's KLayout deck, on
+       each CI run.
+     - None.
    * - T5. In a glob run, abut could not give each cell its own verdict. In a two-cell
        configuration with a faulty ptxor2_1, signoff names the abutment items by row height and
        rule (``rows_2.72um/nwell.2a``), not by cell, and lists only the first three places. A
@@ -483,7 +488,7 @@ was corrected.
      - The study's spec rows at tt and ss, which come with the routed block and its
        diffusion-input study. No path has been compared between OpenSTA and ngspice
        here yet.
-     - ``release:study:sta_against_spice``, ``ufpac:routed:*``
+     - ``release:study:sta_against_spice``
    * - U1. The CI budget left out most of the survey and the kit characterisation. abut used
        32.8 s of CPU on the kit's mux2_1 and 67.4 s on xor2_1 and and2_1 together, so abut over
        the survey's 40 cells would cost about 22.5 core-minutes against 5 for the whole survey.

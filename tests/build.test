@@ -1,6 +1,6 @@
-# The build in a copy of the tree: a good build fills lib/ and lists every mcon cut in its
-# LEF, and a broken cell script stops it with Magic's error and leaves the last complete
-# library in place.
+# The build in a copy of the tree: a good build fills lib/, lists every mcon cut in its LEF and
+# writes each cell's GDS, and a broken cell script stops it with Magic's error and leaves the
+# last complete library in place.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -143,6 +143,42 @@ test build-lef-header {every LEF the build writes, and every committed one, name
     }
     list [llength $paths] $wrong
 } -result [list [expr {2 * [llength $drawn]}] {}]
+
+# structure names of a GDS file, read from its STRNAME records
+proc gds_structures {path} {
+    set data [read_bytes $path]
+    set names {}
+    set offset 0
+    while {$offset + 4 <= [string length $data]} {
+        binary scan $data @${offset}Su length
+        binary scan $data @[expr {$offset + 2}]cu type
+        if {$length < 4} {
+            error "record of length $length at byte $offset"
+        }
+        if {$type == 6} {
+            lappend names [string trimright [string range $data [expr {$offset + 4}] [expr {$offset + $length - 1}]] \0]
+        }
+        incr offset $length
+    }
+    return $names
+}
+
+test build-gds {make gds writes one GDS a drawn cell, holding that cell alone} -body {
+    lassign [make_in_copy gds] status output
+    set wrong {}
+    foreach name $drawn {
+        set path [file join $copy build gds $name.gds]
+        if {![file exists $path] || [gds_structures $path] ne [list $name]} {
+            lappend wrong $name
+        }
+    }
+    list $status $wrong
+} -result {0 {}}
+
+test build-gds-missing-layout {a cell with no layout in lib/ stops make gds} -body {
+    set status [catch {exec make -C $copy gds CELLS=nokit_cell </dev/null 2>@1} output]
+    list [expr {$status != 0}] [string match "*ERROR writing nokit_cell: no layout*" $output]
+} -result {1 1}
 
 set before [library_state]
 

@@ -20,7 +20,7 @@ Both commands run from the repository's root on a machine with the tools below.
     make          # build every view from source and run signoff
     make test     # the tests that CI runs: the unit tests, then make itself, then the QA kit, make access and the swing hand check
 
-`make` builds the layouts into `lib/` and their LEF into `build/lef/`, extracts them with `signoff extract`, characterises them at tt and ss, writes the Liberty, the Verilog and the energy page into `build/`, generates the swing benches into `build/benches/`, and then runs `signoff run signoff/ufpac.toml`. Its last line is signoff's verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` a fresh clone's `make` ends in SIGNOFF OPEN with exit status 0, and anything that fails outside that list ends it in SIGNOFF FAIL. On 2026-12-20 a clean clone of 4fbd3f4 with an empty HOME took 4 min 11 s for `make` on 6 cores and 13 min 9 s for `.ci/run` pinned to 2 cores, of which characterisation took 417 s of wall time and 817 s of CPU.
+`make` builds the layouts into `lib/`, their LEF into `build/lef/` and their GDS into `build/gds/`, extracts them with `signoff extract`, characterises them at tt and ss, writes the Liberty, the Verilog and the energy page into `build/`, generates the swing benches into `build/benches/`, places and routes the block in `block/` with OpenROAD-flow-scripts, and then runs `signoff run signoff/ufpac.toml`. Its last line is signoff's verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` a fresh clone's `make` ends in SIGNOFF OPEN with exit status 0, and anything that fails outside that list ends it in SIGNOFF FAIL. On 2026-12-20 a clean clone of 4fbd3f4 with an empty HOME took 4 min 11 s for `make` on 6 cores and 13 min 9 s for `.ci/run` pinned to 2 cores, of which characterisation took 417 s of wall time and 817 s of CPU.
 
 `make` never writes the committed views. signoff's `[[rebuilt]]` items compare each committed LEF, Liberty, Verilog model and swing bench with the one just built, so a script changed without its views fails signoff. After a change, `make views` copies the last build into `lef/`, `liberty/`, `verilog/`, `benches/`, `signoff/swing.toml` and `doc/characterisation.md`, and `git diff` shows what moved.
 
@@ -57,6 +57,38 @@ A deck drives every ordered pair of input vectors as one sequence (12 changes fo
     signoff sim signoff/ufpac.toml swing_tgmux2_1 --corner ss   # one bench, while designing
 
 Every pass node of the four drawn cells is driven through a complementary pair, so it swings from rail to rail. `doc/swing_check.md` compares a hand calculation of the level that one pass device leaves with a single-device deck at ss. VDD less the threshold with body effect gives the level V1 where the device leaves strong inversion, and the closed form of a node charged by the subthreshold current that follows, V(t) = V1 + n Vt ln(1 + t I1 / (C n Vt)), carries it to the 2 ns sample. `make hand` (`tclsh benches/hand_check.tcl build/hand`) takes I1, n and C from the models in `doc/swing_hand.sp`, evaluates the form for an NMOS-passed high and a PMOS-passed low, and holds each to 10 % of the deck. `make test` runs it. On 2026-12-20 it gave 0.8876 V against 0.871085 V (+1.9 %) and 0.8172 V against 0.835114 V (-2.1 %).
+
+## Routed block
+
+`block/` holds a small design that uses the library as a user's block would. `block/ufpac_block.v` is a registered 4-bit subtractor (y = a + ~b + cin, so a - b when cin is 1, and co its carry out), written cell by cell as structural Verilog so that every instance stays as written. In each bit ptxor2_1 and gdiand2_1 form the propagate and generate of a and ~b, tgmux2_1 passes the carry on where the bit propagates and takes the generate where it does not, kit nand2_1 inverts the carry and ptxnor2_1 adds it. Kit inv_1 and buf_1 drive the operands, and a kit dfxtp_1 holds every input and every output, so every path runs between registers. When sel is low the NAND outputs stay high and y is ~(a ^ b) bit by bit. `block/ufpac_block.sdc` sets a 4.0 ns clock.
+
+    make block    # build/block/report.rpt, from the committed lef/ and liberty/ and build/gds/ (make gds)
+
+`make block` first checks the netlist (`block/check_netlist.tcl`). Every drawn cell must appear at least four times, every cell must be a drawn cell or a kit cell with a MACRO in the kit's LEF, and every input of our cells must be driven, and every output loaded, by another cell. OpenROAD-flow-scripts then runs from synthesis to `6_final.odb` and `6_final.gds` on one thread, with the work, log, object, report and result folders under `build/block/`, printing a line as each step ends. `block/config.mk` skips synthesis (the netlist is final) and runs `block/keep.tcl` before the floorplan and after clock tree synthesis. That script connects the supplies and marks every instance and every signal net but the clock dont_touch, because the flow's resizer would otherwise remove our buf_1 instances, swap cells and buffer nets. The flow adds taps, the clock tree (three clkbuf_4 and one clkinv_2 as a dummy load) and fill. `block/simulate.tcl` runs the routed netlist `6_final.v` with our Verilog models and the kit's in Icarus Verilog over all 1024 input vectors against the subtractor's function (`block/testbench.v`), and `block/timing.tcl` times it in OpenROAD's OpenSTA at tt and ss, with the kit's Liberty and ours and the parasitics the flow extracted. `block/report.tcl` writes `build/block/report.rpt` and ends with `PASS block`, `FAIL block` or `ERROR block`. It fails a negative setup or hold slack, a detailed-routing violation, a simulation mismatch, or a drawn cell with fewer than four instances, and gives ERROR when an input, a section or a count is missing or a line does not parse.
+
+On 2026-12-21 `make block` on this repository's working tree gave:
+
+| figure | value |
+|---|---|
+| instances of our cells | 4 each of tgmux2_1, ptxor2_1, gdiand2_1 and ptxnor2_1 |
+| instances of kit cells | 15 dfxtp_1, 5 buf_1, 4 inv_1, 4 nand2_1, 3 clkbuf_4, 1 clkinv_2, 14 tapvpwrvgnd_1, 112 fill |
+| core area | 1111.07 um2 (die 1353.50 um2) |
+| utilisation | 46.06 % without taps, 47.64 % with them |
+| detailed routing violations | 0 |
+| function | 1024 vectors, no mismatch |
+| worst setup slack | 2.282 ns at tt, 0.931 ns at ss (ry3/D, through the carry chain) |
+| worst hold slack | 0.545 ns at tt, 0.391 ns at ss |
+| time | 89 s of wall time and 89 s of CPU |
+
+signoff's routed check takes `build/block/6_final.odb` and `build/block/6_final.gds` (`[routed]` in `signoff/ufpac.toml`). It finds each of our cells in the block as it is now drawn, runs Magic's DRC and the kit's KLayout deck on the GDS, and matches the GDS against the netlist in LVS. It does not judge the block's timing, which `make block` does.
+
+To use the library in an OpenROAD-flow-scripts design of your own on sky130hd, run `make` (or `make lib gds`) here and add three variables to the design's `config.mk`, with `UFPAC` set to this repository's root:
+
+    export ADDITIONAL_LEFS = $(wildcard $(UFPAC)/lef/*.lef)
+    export ADDITIONAL_LIBS = $(UFPAC)/liberty/ufpac__tt_025C_1v80.lib
+    export ADDITIONAL_GDS = $(wildcard $(UFPAC)/build/gds/*.gds)
+
+`block/config.mk` is the worked example. The platform times at tt alone, so `liberty/ufpac__ss_100C_1v60.lib` is for your own OpenSTA runs at ss, as `block/timing.tcl` does. With our Liberty in ADDITIONAL_LIBS, synthesis may map logic onto our cells. In a probe on 2026-12-21, an 8-bit registered mux, XOR and AND taken through the flow's synthesis step with these variables came out with eight tgmux2_1 for the mux. List our cells in DONT_USE_CELLS to keep them where you instantiate them. Note that OpenSTA sees a driver of one of our diffusion inputs only through that pin's capacitance, and the study that bounds the error on such paths is not built yet (`release:study:sta_against_spice` in `signoff/pending`).
 
 ## QA kit
 
@@ -103,15 +135,16 @@ A new cell needs four things in the repository, and the build and signoff's lvs 
 2. A layout script, `cells/CELL.tcl`. `ufpac::cell_begin CELL SITES` draws the row template (rails, nwell, the implant and hvtp hints and the boundary), `ufpac::strip` and `ufpac::strip_at` draw the device rows, and `ufpac::pin NAME I J` puts a signal pin on li1 track pair (I, J). Each pass node, and each restoring inverter's output that is not a port, must be labelled with `ufpac::node NAME X Y` on its li1, or `make lib` stops with the missing name. The template labels the ports in the order of the library's entry, so Magic numbers them that way.
 3. A hand-written schematic, `spice/CELL.spice`, whose `.subckt CELL` line has the same port order. It is never derived from the layout.
 4. The cell's name in the `[library] cells` list of `signoff/ufpac.toml`, which no script writes. signoff judges only the cells listed there, and the matching `release:cell:CELL` row leaves `signoff/pending` once the cell passes.
+5. At least four instances in `block/ufpac_block.v`, each input driven and each output loaded by another cell, or `make block` stops at its netlist check. signoff's routed check fails a drawn cell that the block does not use.
 
 While drawing, `make lib CELLS=CELL` builds that cell alone into `lib/`, and `make ports grid wells lvs abut lef-check CELLS=CELL` runs the QA kit on it. Then `make` builds every view of every cell. Its first run fails the new cell's lef and rebuilt items, because the cell has no committed views yet. `make views` copies its LEF, Liberty, Verilog model and swing bench into their committed places, and a second `make` and `make test` run what CI runs.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges the drawn cells (DRC, abutment, LVS, extraction, LEF, originality), the Liberty against fresh simulations, the swing benches' spec rows and, later, the routed block. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of figures not yet met and parts not yet built, which CI prints.
+The project needs the `signoff` command, which judges the drawn cells (DRC, abutment, LVS, extraction, LEF, originality), the Liberty against fresh simulations, the swing benches' spec rows and the routed block. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the list of figures not yet met and parts not yet built, which CI prints.
 
 `signoff/ufpac.limits.toml` and `signoff/pending` are locked copies of the specification's files. Rows may be dropped from the pending list as they are met, and only rows whose reason begins with `tool:` may be added.
 
 ## Tools
 
-The build uses Magic 8.3 with the sky130A tech file from `$PDK_ROOT`, Netgen, ngspice, KLayout, OpenROAD with OpenSTA, Yosys, Icarus Verilog and OpenROAD-flow-scripts' sky130hd platform in `$FLOW_HOME` (for the li1 track grid, the tech LEF and the merged kit LEF), together with tclsh and tcllib. All of them are used where they are installed, and none is copied into the repository. `.ci/run` installs the Debian packages it needs (tcl, tcllib, make, patch) and stops with a message when one of the EDA tools is missing, since those are not Debian packages here.
+The build uses Magic 8.3 with the sky130A tech file from `$PDK_ROOT`, Netgen, ngspice, KLayout, OpenROAD with OpenSTA, Yosys, Icarus Verilog and OpenROAD-flow-scripts with its sky130hd platform in `$FLOW_HOME` (for the routed block, the li1 track grid, the tech LEF and the merged kit LEF), together with tclsh and tcllib. All of them are used where they are installed, and none is copied into the repository. `.ci/run` installs the Debian packages it needs (tcl, tcllib, make, patch) and stops with a message when one of the EDA tools is missing, since those are not Debian packages here.
