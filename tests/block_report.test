@@ -24,7 +24,7 @@ proc lines_of {name} {
 }
 
 # status and report lines of the recorded raw file with some lines replaced
-proc evaluate_with {changes {route route.log} {function function.txt}} {
+proc evaluate_with {changes {route route.txt} {function function.txt}} {
     global drawn
     return [ufpac::block::evaluate [string map $changes [case_text raw.txt]] [case_text $route] \
         [case_text $function] $drawn]
@@ -86,20 +86,20 @@ test slack-not-the-difference {a slack that is not required minus actual cannot 
 
 # router count
 test route-clean {the last count of the excerpt, after 10 in the iteration before, is 0} -body {
-    ufpac::block::route_violations [case_text route.log]
+    ufpac::block::route_violations [case_text route.txt]
 } -result 0
 
 test route-one {a final count of 1 fails} -body {
-    lassign [evaluate_with {} route_one.log] status lines
+    lassign [evaluate_with {} route_one.txt] status lines
     list $status [failures $lines]
 } -result {FAIL {{fail: the detailed router ends with 1 violations}}}
 
 test route-no-count {a log that stops before any count is an error} -body {
-    run_files route_no_count raw.txt route_no_count.log
+    run_files route_no_count raw.txt route_no_count.txt
 } -result {ERROR {error: the router log gives no count of violations} {ERROR block}}
 
 test route-unfinished {a log that ends after a count without completing detailed routing is an error} -body {
-    set text [case_text route.log]
+    set text [case_text route.txt]
     ufpac::block::route_violations [string range $text 0 [string first {[INFO DRT-0198]} $text]-1]
 } -returnCodes error -result {the router log does not complete detailed routing after its last count}
 
@@ -147,15 +147,15 @@ test parasitics-loaded {a driver with a net and no parasitics is an error} -body
 
 # raw file errors
 test missing-section {a raw file without the ss hold section is an error} -body {
-    run_files missing_section raw_no_hold_ss.txt route.log
+    run_files missing_section raw_no_hold_ss.txt route.txt
 } -result {ERROR {error: the raw file has no section hold ss} {ERROR block}}
 
 test unparsed-line {a row without its slack is an error} -body {
-    run_files unparsed_line raw_unparsed.txt route.log
+    run_files unparsed_line raw_unparsed.txt route.txt
 } -result {ERROR {error: section setup ss has a line that does not parse: "rco/D (sky130_fd_sc_hd__dfxtp_1)        5.386    3.194"} {ERROR block}}
 
 test empty-section {an empty tt hold section is an error} -body {
-    run_files empty_section raw_empty.txt route.log
+    run_files empty_section raw_empty.txt route.txt
 } -result {ERROR {error: section hold tt of the raw file is empty} {ERROR block}}
 
 test no-endpoint {a table with headings and no rows is an error} -body {
@@ -167,28 +167,28 @@ test hold-in-setup {a hold table under a setup heading is an error} -body {
 } -returnCodes error -result {section setup ss holds a min_delay/hold table}
 
 test missing-file {a raw file that does not exist is an error} -body {
-    run_files missing_file no_such_raw.txt route.log
+    run_files missing_file no_such_raw.txt route.txt
 } -result {ERROR {error: no file no_such_raw.txt} {ERROR block}}
 
 # function
 test function-mismatch {a mismatch in the routed netlist's simulation fails the block} -body {
-    lassign [evaluate_with {} route.log function_mismatch.txt] status lines
+    lassign [evaluate_with {} route.txt function_mismatch.txt] status lines
     list $status [failures $lines]
 } -result {FAIL {{fail: the routed netlist gives 1 mismatches in 1024 vectors}}}
 
 test function-no-count {a simulation output without its count line is an error} -body {
-    run_files function_no_count raw.txt route.log function_no_count.txt
+    run_files function_no_count raw.txt route.txt function_no_count.txt
 } -result {ERROR {error: the testbench output has no line "vectors N mismatches M"} {ERROR block}}
 
 test function-short {a simulation that compared fewer vectors is an error} -body {
-    run_files function_short raw.txt route.log function_short.txt
+    run_files function_short raw.txt route.txt function_short.txt
 } -result {ERROR {error: the testbench compared 1023 vectors, not 1024} {ERROR block}}
 
 # command line
 test command-pass {the command line passes the recorded excerpt and exits 0} -body {
     set report [file join $out command_pass.rpt]
     set status [catch {exec tclsh [file join $root block report.tcl] [file join $cases raw.txt] \
-        [file join $cases route.log] [file join $cases function.txt] $report} output]
+        [file join $cases route.txt] [file join $cases function.txt] $report} output]
     list $status [lindex [split [string trimright [ufpac::block::read_text $report]] \n] end]
 } -result {0 {PASS block}}
 
