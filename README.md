@@ -66,7 +66,7 @@ Every pass node of the four drawn cells is driven through a complementary pair, 
 
 `make block` first checks the netlist (`block/check_netlist.tcl`). Every drawn cell must appear at least four times, every cell must be a drawn cell or a kit cell with a MACRO in the kit's LEF, and every input of our cells must be driven, and every output loaded, by another cell. OpenROAD-flow-scripts then runs from synthesis to `6_final.odb` and `6_final.gds` on one thread, with the work, log, object, report and result folders under `build/block/`, printing a line as each step ends. `block/config.mk` skips synthesis (the netlist is final) and runs `block/keep.tcl` before the floorplan and after clock tree synthesis. That script connects the supplies and marks every instance and every signal net but the clock dont_touch, because the flow's resizer would otherwise remove our buf_1 instances, swap cells and buffer nets. The flow adds taps, the clock tree (three clkbuf_4 and one clkinv_2 as a dummy load) and fill. `block/simulate.tcl` runs the routed netlist `6_final.v` with our Verilog models and the kit's in Icarus Verilog over all 1024 input vectors against the subtractor's function (`block/testbench.v`), and `block/timing.tcl` times it in OpenROAD's OpenSTA at tt and ss, with the kit's Liberty and ours and the parasitics the flow extracted. `block/report.tcl` writes `build/block/report.rpt` and ends with `PASS block`, `FAIL block` or `ERROR block`. It fails a negative setup or hold slack, a detailed-routing violation, a simulation mismatch, or a drawn cell with fewer than four instances, and gives ERROR when an input, a section or a count is missing or a line does not parse.
 
-On 2026-12-21 `make block` on this repository's working tree gave:
+A clean clone of 098a29d run through `.ci/run` on 2 cores on 2026-12-21 gave:
 
 | figure | value |
 |---|---|
@@ -78,7 +78,7 @@ On 2026-12-21 `make block` on this repository's working tree gave:
 | function | 1024 vectors, no mismatch |
 | worst setup slack | 2.282 ns at tt, 0.931 ns at ss (ry3/D, through the carry chain) |
 | worst hold slack | 0.545 ns at tt, 0.391 ns at ss |
-| time | 89 s of wall time and 89 s of CPU |
+| time | 97 s of wall time and 97.5 s of CPU for the whole `make block` stage |
 
 signoff's routed check takes `build/block/6_final.odb` and `build/block/6_final.gds` (`[routed]` in `signoff/ufpac.toml`). It finds each of our cells in the block as it is now drawn, runs Magic's DRC and the kit's KLayout deck on the GDS, and matches the GDS against the netlist in LVS. It does not judge the block's timing, which `make block` does.
 
