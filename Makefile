@@ -7,6 +7,7 @@ DRAWN := $(shell tclsh cells/drawn.tcl)
 CELLS := $(DRAWN)
 STAGE := build/stage
 CORNERS := tt ss
+STUDY_DRIVERS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1
 CHAR := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.tcl))
 JOBS ?= $(shell nproc)
 
@@ -15,7 +16,7 @@ define timed
 	@TIMEFORMAT=$$'stage $(1): wall %R s, cpu %U s user + %S s system'; time ( $(2) )
 endef
 
-.PHONY: all lib gds unit ports grid wells lvs abut lef-check access extract char liberty views benches hand block test signoff clean
+.PHONY: all lib gds unit ports grid wells lvs abut lef-check access extract char liberty views benches hand block test signoff clean study-drivers study study-check
 
 # every view that signoff compares, built afresh, then signoff itself
 all:
@@ -23,6 +24,7 @@ all:
 	$(MAKE) gds
 	$(MAKE) extract
 	$(MAKE) char
+	$(MAKE) study-drivers
 	$(MAKE) liberty
 	$(MAKE) benches
 	$(MAKE) block
@@ -48,10 +50,11 @@ gds:
 unit:
 	$(call timed,unit tests,tclsh tests/all.tcl)
 
-# the netlists that signoff simulates, which the characteriser simulates too
+# the netlists that signoff simulates, which the characteriser simulates too, and the kit's
+# drivers of the diffusion-input study
 extract:
 	@mkdir -p build
-	$(call timed,extraction,signoff extract signoff/ufpac.toml $(CELLS) >build/extract.log 2>&1 \
+	$(call timed,extraction,signoff extract signoff/ufpac.toml $(CELLS) $(STUDY_DRIVERS) >build/extract.log 2>&1 \
 		|| { tail -n 20 build/extract.log >&2; exit 1; })
 
 # one ngspice session for each cell and corner, run side by side
@@ -62,15 +65,44 @@ char:
 $(CHAR): build/char/%.tcl:
 	@tclsh char/char.tcl $(notdir $*) $(patsubst %/,%,$(dir $*))
 
+# The kit's inv_1 and buf_1, characterised as our cells are on their extracted netlists, into a
+# study Liberty under build/study/liberty/ that is neither shipped nor signed off.
+STUDY_CHAR := $(foreach corner,$(CORNERS),$(STUDY_DRIVERS:%=build/study/char/$(corner)/%.tcl))
+study-drivers:
+	@rm -rf build/study/char build/study/liberty
+	$(call timed,study drivers,$(MAKE) -j$(JOBS) $(STUDY_CHAR) \
+		$(foreach corner,$(CORNERS),&& tclsh char/liberty.tcl $(corner) -from build/study/char/$(corner) \
+			-to build/study/liberty -cells "$(STUDY_DRIVERS)" -prefix study))
+
+$(STUDY_CHAR): build/study/char/%.tcl:
+	@tclsh char/char.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) -to build/study/char
+
 # Liberty at each corner and Verilog from the tt Liberty, into build/, and the energy page,
 # whose second simulation must agree with the characteriser within 10 %
 liberty:
 	$(call timed,liberty,$(foreach corner,$(CORNERS),tclsh char/liberty.tcl $(corner) &&) tclsh char/verilog.tcl \
 		&& tclsh char/document.tcl build/doc/characterisation.md)
 
-# the swing benches and their signoff rows, from cells/library.tcl and the schematics
+# the swing benches and their signoff rows, from cells/library.tcl and the schematics, and the
+# diffusion-input study's benches and rows
 benches:
-	$(call timed,swing benches,tclsh benches/generate.tcl build/benches)
+	$(call timed,swing benches,tclsh benches/generate.tcl build/benches && tclsh block/entries.tcl build/study/study.toml)
+
+# The diffusion-input study outside signoff, every studied cell at both corners, and its page.
+# signoff runs the same paths as its study benches, so make does not run this, and the page it
+# writes, doc/diffusion_inputs.md, is committed with the run it names.
+study:
+	@rm -rf build/study/paths
+	$(call timed,study,for corner in $(CORNERS); do for cell in $$(tclsh block/study.tcl --cells); do \
+		tclsh block/study.tcl $$cell --corner $$corner --out build/study/paths/$$corner/$$cell || exit 1; done; done \
+		&& tclsh block/study_doc.tcl build/study/paths "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')" doc/diffusion_inputs.md \
+		&& tclsh block/second_check.tcl build/study/paths/tt/ptxor2_1)
+
+# one path of the study simulated again by a separate deck, and its STA stages worked from the tables
+study-check:
+	@rm -rf build/study/check
+	$(call timed,study second check,tclsh block/study.tcl ptxor2_1 --corner tt --out build/study/check/tt/ptxor2_1 >/dev/null \
+		&& tclsh block/second_check.tcl build/study/check/tt/ptxor2_1)
 
 # the closed form of a single pass device's 2 ns level against its deck, within 10 %
 hand:
@@ -86,6 +118,7 @@ views:
 	cp build/doc/characterisation.md doc/
 	cp build/benches/swing_*.sp benches/
 	cp build/benches/swing.toml signoff/
+	cp build/study/study.toml signoff/
 
 # the QA kit over the drawn cells; Magic's own messages are left out of the console
 ports grid wells lvs abut:
@@ -137,6 +170,7 @@ test:
 	$(MAKE) lef-check
 	$(MAKE) access
 	$(MAKE) hand
+	$(MAKE) study-check
 
 clean:
 	rm -rf build lib

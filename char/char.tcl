@@ -1,6 +1,8 @@
-# Characterises one ufpac cell at one corner: tclsh char/char.tcl CELL CORNER, from the repository root.
-# It writes build/char/CORNER/CELL/deck.sp, runs it as one ngspice session on one thread, and
-# turns the session's result lines into the dict file build/char/CORNER/CELL.tcl.
+# Characterises one cell at one corner: tclsh char/char.tcl CELL CORNER ?-to FOLDER?, from the
+# repository root. It writes FOLDER/CORNER/CELL/deck.sp (FOLDER is build/char unless given), runs
+# it as one ngspice session on one thread, and turns the session's result lines into the dict file
+# FOLDER/CORNER/CELL.tcl. CELL is a cell of cells/library.tcl or a sky130_fd_sc_hd cell, which the
+# kit's Liberty describes.
 
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] cells library.tcl]
@@ -15,20 +17,36 @@ namespace eval ufpac::char {
     variable gdi_gates {gdiand2_1 A}
 }
 
-# Everything the deck and the reader need to know about one cell at one corner.
-proc ufpac::char::plan {root cell corner_name} {
+# Everything the deck and the reader need to know about one cell at one corner, with the deck's
+# folder and the dict file under to, build/char unless given.
+proc ufpac::char::plan {root cell corner_name {to ""}} {
     variable gdi_gates
     variable supply_levels
 
-    set info [ufpac::cell_info $cell]
+    if {$to eq ""} {
+        set to [file join $root build char]
+    }
     set corner [corner [file join $root signoff ufpac.limits.toml] $corner_name]
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set pdk $::env(PDK_ROOT)
+    set kit_path [file join $pdk sky130A libs.ref sky130_fd_sc_hd lib [kit_liberty_name $corner]]
+    set kit_text ""
+    if {[is_kit_cell $cell]} {
+        set kit_text [kit_liberty_text $kit_path]
+        set info [kit_cell_info [liberty_cell $kit_text $cell] $cell]
+    } else {
+        set info [ufpac::cell_info $cell]
+    }
 
     set netlist [file join $root build extracted $cell.spice]
     set ports [netlist_ports $netlist $cell]
     if {[lsort $ports] ne [lsort [dict get $info ports]]} {
-        error "the .subckt line of $cell in $netlist has ports {$ports}, cells/library.tcl has {[dict get $info ports]}"
+        set source [expr {[is_kit_cell $cell] ? "the kit's Liberty" : "cells/library.tcl"}]
+        error "the .subckt line of $cell in $netlist has ports {$ports}, $source has {[dict get $info ports]}"
     }
     set directions [dict get $info directions]
     set inputs {}
@@ -53,12 +71,7 @@ proc ufpac::char::plan {root cell corner_name} {
     set output [lindex $outputs 0]
     set arcs [derive_arcs $inputs $output [dict get $info logic $output]]
 
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set pdk $::env(PDK_ROOT)
-    set kit_path [file join $pdk sky130A libs.ref sky130_fd_sc_hd lib [kit_liberty_name $corner]]
-    set kit [kit_facts $kit_path [dict get $info kit]]
+    set kit [kit_facts $kit_path [dict get $info kit] $kit_text]
     set header [dict get $kit header]
     if {abs([dict get $header nom_voltage] - $vdd) > 1e-6 || abs([dict get $header nom_temperature] - $temp) > 1e-6} {
         error "$kit_path is not at $vdd V and $temp C"
@@ -88,8 +101,7 @@ proc ufpac::char::plan {root cell corner_name} {
         models $models netlist $netlist netlist_name [file join build extracted $cell.spice] ports $ports \
         inputs $inputs output $output supplies $supplies arcs $arcs gdi_gate $gate pass_node $pass \
         index_1 [dict get $kit index_1] index_2 [dict get $kit index_2] thresholds $header \
-        folder [file join $root build char $corner_name $cell] \
-        result [file join $root build char $corner_name $cell.tcl]]
+        folder [file join $to $corner_name $cell] result [file join $to $corner_name $cell.tcl]]
 }
 
 # Runs the deck in its folder and returns the log and ngspice's CPU seconds, user and system.
@@ -126,7 +138,13 @@ proc ufpac::char::summary {job results cpu_seconds} {
         set scans [lmap scan [dict get $arc prescan] {
             string cat "{" [state_text [dict get $scan state]] "} " [plain [dict get $scan delay] 4] " ns"
         }]
-        lappend lines "  [dict get $arc related] to [dict get $arc pin] when \"[dict get $arc when]\": swept [state_text [dict get $arc state]]; pre-scan [join $scans {, }]"
+        set title "[dict get $arc related] to [dict get $arc pin]"
+        if {[dict get $arc state] eq ""} {
+            set delay [dict get [lindex [dict get $arc prescan] 0] delay]
+            lappend lines "  $title: no other input; pre-scan [plain $delay 4] ns"
+            continue
+        }
+        lappend lines "  $title when \"[dict get $arc when]\": swept [state_text [dict get $arc state]]; pre-scan [join $scans {, }]"
     }
     foreach entry [dict get $results history] found [dict values [dict get $results pass_levels]] {
         set verdict [expr {[dict get $entry agree] ? "agree" : "differ by more than 5 % or 2 ps, and the slower is tabled"}]
@@ -144,7 +162,8 @@ proc ufpac::char::summary {job results cpu_seconds} {
         lappend lines "    [dict get $job pass_node] before the rising and the falling input: [join $starts {; }]"
     }
     dict for {pin values} [dict get $results capacitance] {
-        lappend lines "  capacitance $pin: rise [plain [expr {[dict get $values rise] * 1000}] 3] fF, fall [plain [expr {[dict get $values fall] * 1000}] 3] fF, in [state_text [dict get $values state]]"
+        set state [expr {[dict get $values state] eq "" ? "" : ", in [state_text [dict get $values state]]"}]
+        lappend lines "  capacitance $pin: rise [plain [expr {[dict get $values rise] * 1000}] 3] fF, fall [plain [expr {[dict get $values fall] * 1000}] 3] fF$state"
     }
     dict for {pin values} [dict get $results input_power] {
         set sums [lmap rise [dict get $values rise] fall [dict get $values fall] {expr {($rise + $fall) * 1000}}]
@@ -156,10 +175,10 @@ proc ufpac::char::summary {job results cpu_seconds} {
     return "char [dict get $job cell] [dict get $job corner]: done, ngspice CPU [plain $cpu_seconds 2] s\n[join $lines \n]"
 }
 
-proc ufpac::char::characterise {root cell corner} {
+proc ufpac::char::characterise {root cell corner {to ""}} {
     puts "char $cell $corner: started"
     flush stdout
-    set job [plan $root $cell $corner]
+    set job [plan $root $cell $corner $to]
     set folder [dict get $job folder]
     file delete -force $folder [dict get $job result]
     file mkdir $folder
@@ -172,12 +191,13 @@ proc ufpac::char::characterise {root cell corner} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh char/char.tcl CELL CORNER"
+    if {[llength $argv] ni {2 4} || ([llength $argv] == 4 && [lindex $argv 2] ne "-to")} {
+        puts stderr "usage: tclsh char/char.tcl CELL CORNER ?-to FOLDER?"
         exit 2
     }
-    if {[catch {ufpac::char::characterise [file dirname $here] {*}$argv} message]} {
-        puts stderr "char [join $argv " "]: $message"
+    set to [expr {[llength $argv] == 4 ? [file normalize [lindex $argv 3]] : ""}]
+    if {[catch {ufpac::char::characterise [file dirname $here] {*}[lrange $argv 0 1] $to} message]} {
+        puts stderr "char [join [lrange $argv 0 1] " "]: $message"
         exit 1
     }
 }

@@ -2,6 +2,9 @@
 
 namespace eval ufpac::char {
     variable supply_levels {VPWR vdd VPB vdd VGND 0 VNB 0}
+    variable kit_prefix sky130_fd_sc_hd__
+    # groups of a cell that make it more than plain combinational pins
+    variable kit_refused {ff latch ff_bank latch_bank statetable test_cell bus bundle}
 }
 
 proc ufpac::char::read_text {path} {
@@ -136,6 +139,112 @@ proc ufpac::char::liberty_cell {text name} {
     error "cell $name in the kit Liberty is not closed"
 }
 
+# What stands directly inside a group, given from its opening brace to its closing one:
+# {attribute NAME VALUE} for each simple attribute, its quotes dropped, and {group KIND NAME TEXT}
+# for each group within. Complex attributes such as index_1 ("...") are left out.
+proc ufpac::char::liberty_statements {text} {
+    set statements {}
+    set depth 0
+    set start 1
+    set length [string length $text]
+    for {set at 0} {$at < $length} {incr at} {
+        set char [string index $text $at]
+        if {$char eq "\{"} {
+            if {[incr depth] == 2} {
+                set head [string trim [string range $text $start [expr {$at - 1}]]]
+                set open $at
+            }
+        } elseif {$char eq "\}"} {
+            if {[incr depth -1] == 1} {
+                if {![regexp {^(\w+)\s*\(([^)]*)\)$} $head -> kind name]} {
+                    error "the kit Liberty has a group headed \"$head\""
+                }
+                lappend statements [list group $kind [string trim $name " \""] [string range $text $open $at]]
+                set start [expr {$at + 1}]
+            } elseif {$depth == 0} {
+                break
+            }
+        } elseif {$char eq ";" && $depth == 1} {
+            set line [string trim [string range $text $start [expr {$at - 1}]]]
+            if {[regexp {^(\w+)\s*:\s*"?([^"]*?)"?$} $line -> name value]} {
+                lappend statements [list attribute $name $value]
+            }
+            set start [expr {$at + 1}]
+        }
+    }
+    if {$depth != 0} {
+        error "a group of the kit Liberty is not closed"
+    }
+    return $statements
+}
+
+# A kit cell is its own kit counterpart and has no entry in cells/library.tcl.
+proc ufpac::char::is_kit_cell {name} {
+    variable kit_prefix
+    return [string match ${kit_prefix}* $name]
+}
+
+# A kit cell described as cells/library.tcl describes ours (ports, directions, logic, kit), with
+# its area, from its group in the kit's Liberty. Only plain input and output pins are taken, and
+# every output's function must read inputs alone.
+proc ufpac::char::kit_cell_info {cell_text name} {
+    variable kit_refused
+    set ports {}
+    set directions {}
+    set logic {}
+    set area ""
+    foreach statement [liberty_statements $cell_text] {
+        lassign $statement kind key value text
+        if {$kind eq "attribute"} {
+            if {$key eq "area"} {
+                set area $value
+            }
+            continue
+        }
+        if {$key in $kit_refused} {
+            error "the kit's $name has a $key group; the characteriser describes combinational cells of plain pins"
+        }
+        switch -- $key {
+            pg_pin {lappend ports $value}
+            pin {
+                lappend ports $value
+                set pin [dict create]
+                foreach inner [liberty_statements $text] {
+                    if {[lindex $inner 0] eq "attribute"} {
+                        dict set pin [lindex $inner 1] [lindex $inner 2]
+                    }
+                }
+                set direction [expr {[dict exists $pin direction] ? [dict get $pin direction] : ""}]
+                if {$direction ni {input output}} {
+                    error "pin $value of the kit's $name has direction \"$direction\", not input or output"
+                }
+                dict set directions $value $direction
+                if {$direction eq "output"} {
+                    if {![dict exists $pin function]} {
+                        error "output $value of the kit's $name has no function"
+                    }
+                    dict set logic $value [dict get $pin function]
+                }
+                if {[dict exists $pin three_state]} {
+                    error "output $value of the kit's $name has a three_state; the characteriser drives and reads both rails only"
+                }
+            }
+        }
+    }
+    if {![string is double -strict $area] || $area <= 0} {
+        error "the kit's $name gives no area"
+    }
+    set inputs [dict keys [dict filter $directions value input]]
+    dict for {output function} $logic {
+        foreach used [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function] {
+            if {$used ni $inputs} {
+                error "the function \"$function\" of $output in the kit's $name reads $used, which is no input"
+            }
+        }
+    }
+    return [dict create ports [lsort $ports] directions $directions logic $logic kit $name area $area]
+}
+
 proc ufpac::char::number_list {text} {
     set values [split [string map {" " ""} $text] ,]
     foreach value $values {
@@ -170,11 +279,18 @@ proc ufpac::char::kit_indices {cell_text name} {
     return $first
 }
 
-proc ufpac::char::kit_facts {path name} {
+proc ufpac::char::kit_liberty_text {path} {
     if {![file readable $path]} {
         error "no kit Liberty $path"
     }
-    set text [read_text $path]
+    return [read_text $path]
+}
+
+# The header and table indices of a kit cell, from the Liberty's text when the caller has read it.
+proc ufpac::char::kit_facts {path name {text ""}} {
+    if {$text eq ""} {
+        set text [kit_liberty_text $path]
+    }
     set header [liberty_header $text]
     lassign [kit_indices [liberty_cell $text $name] $name] index_1 index_2
     return [dict create header $header index_1 $index_1 index_2 $index_2]

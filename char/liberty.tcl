@@ -1,9 +1,12 @@
 # Writes one corner's Liberty from the characteriser's dict files.
-# Usage: tclsh char/liberty.tcl CORNER ?-from FOLDER? ?-to FOLDER? ?-cells NAMES?
-# The defaults are build/char/CORNER, build/liberty and the drawn cells.
+# Usage: tclsh char/liberty.tcl CORNER ?-from FOLDER? ?-to FOLDER? ?-cells NAMES? ?-prefix NAME?
+# The defaults are build/char/CORNER, build/liberty, the drawn cells and ufpac, which gives the
+# library and its file the name ufpac__tt_025C_1v80. A sky130_fd_sc_hd cell among NAMES takes its
+# pins, function and area from the kit's Liberty at the corner.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells library.tcl]
+source [file join $root char facts.tcl]
 
 namespace eval liberty {
     variable top_keys {cell corner vdd temp index_1 index_2 capacitance input_power leakage cell_leakage_power arcs history cpu_seconds}
@@ -109,7 +112,7 @@ proc liberty::expression_names {where text} {
 #                  state and prescan record the side state swept. These four are not written.
 #   history        a list of {related when full degraded agree}, a GDI arc's two starting levels
 #   cpu_seconds    ngspice's CPU time
-proc liberty::read_char {path name corner} {
+proc liberty::read_char {path name corner {info ""}} {
     variable top_keys
     variable arc_keys
     variable arc_extras
@@ -145,7 +148,10 @@ proc liberty::read_char {path name corner} {
     check_index "$where index_1" $index_1
     check_index "$where index_2" $index_2
 
-    set directions [ufpac::cell_info $name directions]
+    if {$info eq ""} {
+        set info [ufpac::cell_info $name]
+    }
+    set directions [dict get $info directions]
     set inputs [dict keys [dict filter $directions value input]]
     set outputs [dict keys [dict filter $directions value output]]
 
@@ -269,6 +275,31 @@ proc liberty::lef_area {root name} {
         error "$path has no SIZE line that reads as two numbers"
     }
     return [expr {$width * $height}]
+}
+
+# Each cell's entry as cells/library.tcl gives it, with area from its LEF, or for a kit cell as
+# the kit's Liberty at the corner gives it, area and all.
+proc liberty::describe {root corner names} {
+    set found {}
+    set kit_text ""
+    foreach name $names {
+        if {![ufpac::char::is_kit_cell $name]} {
+            set info [ufpac::cell_info $name]
+            dict set info area [lef_area $root $name]
+            dict set found $name $info
+            continue
+        }
+        if {$kit_text eq ""} {
+            if {![info exists ::env(PDK_ROOT)]} {
+                error "PDK_ROOT is not set"
+            }
+            set conditions [ufpac::char::corner [file join $root signoff ufpac.limits.toml] $corner]
+            set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib [ufpac::char::kit_liberty_name $conditions]]
+            set kit_text [ufpac::char::kit_liberty_text $path]
+        }
+        dict set found $name [ufpac::char::kit_cell_info [ufpac::char::liberty_cell $kit_text $name] $name]
+    }
+    return $found
 }
 
 # The condition an SDF file names for a when, in Verilog: A0&!A1 is A0==1'b1 && A1==1'b0.
@@ -415,10 +446,12 @@ proc liberty::lseq {count} {
     return $values
 }
 
-proc liberty::cell_text {name data area} {
+proc liberty::cell_text {name data area {info ""}} {
     variable tables
     variable power_tables
-    set info [ufpac::cell_info $name]
+    if {$info eq ""} {
+        set info [ufpac::cell_info $name]
+    }
     set directions [dict get $info directions]
     set index_1 [dict get $data index_1]
     set index_2 [dict get $data index_2]
@@ -490,7 +523,7 @@ proc liberty::cell_text {name data area} {
             continue
         }
         if {![dict exists $logic $port]} {
-            error "$name: output $port has no function under logic in cells/library.tcl"
+            error "$name: output $port has no function under logic"
         }
         lappend lines \
             "        pin (\"$port\") \{" \
@@ -545,11 +578,11 @@ proc liberty::cell_text {name data area} {
 
 proc liberty::main {root arguments} {
     if {[llength $arguments] % 2 != 1} {
-        error "usage: tclsh char/liberty.tcl CORNER ?-from FOLDER? ?-to FOLDER? ?-cells NAMES?"
+        error "usage: tclsh char/liberty.tcl CORNER ?-from FOLDER? ?-to FOLDER? ?-cells NAMES? ?-prefix NAME?"
     }
     set corner [lindex $arguments 0]
     set options [dict create -from [file join $root build char $corner] -to [file join $root build liberty] \
-        -cells [ufpac::drawn_cells]]
+        -cells [ufpac::drawn_cells] -prefix ufpac]
     foreach {option value} [lrange $arguments 1 end] {
         if {![dict exists $options $option]} {
             error "unknown option $option; the options are [join [dict keys $options] {, }]"
@@ -561,11 +594,15 @@ proc liberty::main {root arguments} {
     if {![llength $names]} {
         error "no cell to write"
     }
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $options -prefix]]} {
+        error "the prefix \"[dict get $options -prefix]\" is no plain name"
+    }
 
     # dict files
+    set infos [describe $root $corner $names]
     set cells {}
     foreach name $names {
-        dict set cells $name [read_char [file join $from $name.tcl] $name $corner]
+        dict set cells $name [read_char [file join $from $name.tcl] $name $corner [dict get $infos $name]]
     }
     set first [lindex $names 0]
     set vdd [dict get $cells $first vdd]
@@ -593,12 +630,13 @@ proc liberty::main {root arguments} {
 
     # text
     set conditions [library_name $corner $vdd $temp]
-    set name ufpac__$conditions
+    set name [dict get $options -prefix]__$conditions
     set shown [string map [list $root/ ""] [file normalize $from]]
     set command "tclsh char/liberty.tcl $corner, from the dict files in $shown"
     set parts [list [header_text $name $conditions $vdd $temp [lsort -unique $templates] [lsort -unique $power_templates] $longest $command]]
     dict for {cell data} $cells {
-        lappend parts [cell_text $cell $data [lef_area $root $cell]]
+        set info [dict get $infos $cell]
+        lappend parts [cell_text $cell $data [dict get $info area] $info]
     }
     lappend parts "\}"
 

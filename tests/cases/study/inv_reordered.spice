@@ -1,0 +1,5 @@
+* sky130_fd_sc_hd__inv_1 with its ports in another order than the kit's
+.subckt sky130_fd_sc_hd__inv_1 Y VPWR VPB A VNB VGND
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends

@@ -42,6 +42,7 @@ The Liberty in `liberty/` comes from our own ngspice runs on the netlists that `
     make extract   # signoff extract of the drawn cells into build/extracted/
     make char      # every cell at tt and ss, JOBS at a time, into build/char/
     make liberty   # build/liberty/ufpac__tt_025C_1v80.lib and ufpac__ss_100C_1v60.lib, build/verilog/ and build/doc/
+    make study-drivers   # the kit's inv_1 and buf_1 by the same method, into build/study/liberty/ for the diffusion-input study
 
 `make char` prints a line when each cell and corner starts, and one when it ends with ngspice's CPU time and a summary of the arcs it swept.
 
@@ -88,7 +89,14 @@ To use the library in an OpenROAD-flow-scripts design of your own on sky130hd, r
     export ADDITIONAL_LIBS = $(UFPAC)/liberty/ufpac__tt_025C_1v80.lib
     export ADDITIONAL_GDS = $(wildcard $(UFPAC)/build/gds/*.gds)
 
-`block/config.mk` is the worked example. The platform times at tt alone, so `liberty/ufpac__ss_100C_1v60.lib` is for your own OpenSTA runs at ss, as `block/timing.tcl` does. With our Liberty in ADDITIONAL_LIBS, synthesis may map logic onto our cells. In a probe on 2026-12-21, an 8-bit registered mux, XOR and AND taken through the flow's synthesis step with these variables came out with eight tgmux2_1 for the mux. List our cells in DONT_USE_CELLS to keep them where you instantiate them. Note that OpenSTA sees a driver of one of our diffusion inputs only through that pin's capacitance, and the study that bounds the error on such paths is not built yet (`release:study:sta_against_spice` in `signoff/pending`).
+`block/config.mk` is the worked example. The platform times at tt alone, so `liberty/ufpac__ss_100C_1v60.lib` is for your own OpenSTA runs at ss, as `block/timing.tcl` does. With our Liberty in ADDITIONAL_LIBS, synthesis may map logic onto our cells. In a probe on 2026-12-21, an 8-bit registered mux, XOR and AND taken through the flow's synthesis step with these variables came out with eight tgmux2_1 for the mux. List our cells in DONT_USE_CELLS to keep them where you instantiate them. Note that OpenSTA sees a driver of one of our diffusion inputs only through that pin's capacitance. The next section says how far that can be trusted.
+
+## Diffusion-input study
+
+The A inputs of ptxor2_1 and ptxnor2_1, and A0 and A1 of tgmux2_1, reach the source or drain of a pass device, so the cell that drives such a pin sees the pass node and the gates behind it through the pass gate's resistance. Our Liberty is measured with ideal sources, as signoff's arcs check measures it again, and OpenSTA sees the driver and any holder of such a pin only through the pin's capacitance. The study holds OpenSTA to 10 % of ngspice on short paths built from kit cells. `block/paths.tcl` finds the diffusion inputs in each schematic and builds, for every Liberty arc of every input, a path in which a kit inv_1 driven by a 50 ps ramp switches that input, kit inv_1 cells hold the other inputs at the levels the arc's `when` needs (a free input at both levels), and a kit inv_1 loads the output. All parts come from `signoff extract`. ngspice simulates the paths of a cell in one session, and OpenSTA times the same paths twice, with our own characterisation of the kit's inv_1 and buf_1 (the study Liberty, which `make study-drivers` writes into `build/study/liberty/` with the characteriser's `-to` and `-prefix` options) and with the kit's shipped Liberty.
+
+signoff runs the study as one command bench a cell (`tclsh block/study.tcl CELL`, listed in `signoff/study.toml`, which `block/entries.tcl` writes), and a spec row for each arc holds the worse edge's difference to 10 % at tt and ss. `make study` runs the same paths outside signoff and writes `doc/diffusion_inputs.md`, which gives the method, every path at both corners with both STA figures, and the design changes tried. Six of the twelve rows miss today, and each stands in `signoff/pending` with its figures. When a gate input switches while a diffusion input is held, the holder must charge the pass node, so STA is 10 to 14 % optimistic (tgmux2_1's S, and B of the XOR cells with A held high). When the XOR cells' A switches, the driver sees the 7 fF pin through the pass gate and is faster than its table says, so STA is 17 to 19 % pessimistic.
+
 
 ## QA kit
 
