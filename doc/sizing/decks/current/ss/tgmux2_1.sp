@@ -1,0 +1,90 @@
+* tgmux2_1 at ss (1.6 V, 100 C): 6 paths driven, held and loaded by sky130_fd_sc_hd__inv_1, from block/study.tcl, copied by doc/sizing/run.sh
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.temp 100
+.option seed=1
+.option noinit klu method=gear chgtol=1e-16
+.include doc/sizing/current/tgmux2_1.spice
+.include build/extracted/sky130_fd_sc_hd__inv_1.spice
+
+* rails
+vvpwr vpwr 0 1.6
+vvgnd vgnd 0 0
+
+* path 1: A0 (diffusion) when "!S", held A1=0 S=0
+vr1 r1 0 pwl(0 0 5e-10 0 5.83333e-10 1.6 3.58333e-09 1.6 3.66667e-09 0)
+xd1 r1 vgnd vgnd vpwr vpwr n1_A0 sky130_fd_sc_hd__inv_1
+xh1_a1 vpwr vgnd vgnd vpwr vpwr n1_A1 sky130_fd_sc_hd__inv_1
+xh1_s vpwr vgnd vgnd vpwr vpwr n1_S sky130_fd_sc_hd__inv_1
+xc1 n1_A0 n1_A1 n1_S vgnd vgnd vpwr vpwr o1 tgmux2_1
+xl1 o1 vgnd vgnd vpwr vpwr y1 sky130_fd_sc_hd__inv_1
+
+* path 2: A0 (diffusion) when "!S", held A1=1 S=0
+vr2 r2 0 pwl(0 0 5e-10 0 5.83333e-10 1.6 3.58333e-09 1.6 3.66667e-09 0)
+xd2 r2 vgnd vgnd vpwr vpwr n2_A0 sky130_fd_sc_hd__inv_1
+xh2_a1 vgnd vgnd vgnd vpwr vpwr n2_A1 sky130_fd_sc_hd__inv_1
+xh2_s vpwr vgnd vgnd vpwr vpwr n2_S sky130_fd_sc_hd__inv_1
+xc2 n2_A0 n2_A1 n2_S vgnd vgnd vpwr vpwr o2 tgmux2_1
+xl2 o2 vgnd vgnd vpwr vpwr y2 sky130_fd_sc_hd__inv_1
+
+* path 3: A1 (diffusion) when "S", held A0=0 S=1
+vr3 r3 0 pwl(0 0 5e-10 0 5.83333e-10 1.6 3.58333e-09 1.6 3.66667e-09 0)
+xd3 r3 vgnd vgnd vpwr vpwr n3_A1 sky130_fd_sc_hd__inv_1
+xh3_a0 vpwr vgnd vgnd vpwr vpwr n3_A0 sky130_fd_sc_hd__inv_1
+xh3_s vgnd vgnd vgnd vpwr vpwr n3_S sky130_fd_sc_hd__inv_1
+xc3 n3_A0 n3_A1 n3_S vgnd vgnd vpwr vpwr o3 tgmux2_1
+xl3 o3 vgnd vgnd vpwr vpwr y3 sky130_fd_sc_hd__inv_1
+
+* path 4: A1 (diffusion) when "S", held A0=1 S=1
+vr4 r4 0 pwl(0 0 5e-10 0 5.83333e-10 1.6 3.58333e-09 1.6 3.66667e-09 0)
+xd4 r4 vgnd vgnd vpwr vpwr n4_A1 sky130_fd_sc_hd__inv_1
+xh4_a0 vgnd vgnd vgnd vpwr vpwr n4_A0 sky130_fd_sc_hd__inv_1
+xh4_s vgnd vgnd vgnd vpwr vpwr n4_S sky130_fd_sc_hd__inv_1
+xc4 n4_A0 n4_A1 n4_S vgnd vgnd vpwr vpwr o4 tgmux2_1
+xl4 o4 vgnd vgnd vpwr vpwr y4 sky130_fd_sc_hd__inv_1
+
+* path 5: S (gate) when "!A0&A1", held A0=0 A1=1
+vr5 r5 0 pwl(0 0 5e-10 0 5.83333e-10 1.6 3.58333e-09 1.6 3.66667e-09 0)
+xd5 r5 vgnd vgnd vpwr vpwr n5_S sky130_fd_sc_hd__inv_1
+xh5_a0 vpwr vgnd vgnd vpwr vpwr n5_A0 sky130_fd_sc_hd__inv_1
+xh5_a1 vgnd vgnd vgnd vpwr vpwr n5_A1 sky130_fd_sc_hd__inv_1
+xc5 n5_A0 n5_A1 n5_S vgnd vgnd vpwr vpwr o5 tgmux2_1
+xl5 o5 vgnd vgnd vpwr vpwr y5 sky130_fd_sc_hd__inv_1
+
+* path 6: S (gate) when "A0&!A1", held A0=1 A1=0
+vr6 r6 0 pwl(0 0 5e-10 0 5.83333e-10 1.6 3.58333e-09 1.6 3.66667e-09 0)
+xd6 r6 vgnd vgnd vpwr vpwr n6_S sky130_fd_sc_hd__inv_1
+xh6_a0 vgnd vgnd vgnd vpwr vpwr n6_A0 sky130_fd_sc_hd__inv_1
+xh6_a1 vpwr vgnd vgnd vpwr vpwr n6_A1 sky130_fd_sc_hd__inv_1
+xc6 n6_A0 n6_A1 n6_S vgnd vgnd vpwr vpwr o6 tgmux2_1
+xl6 o6 vgnd vgnd vpwr vpwr y6 sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+tran 1e-12 6.66667e-09 0 1e-12
+meas tran d1_fall trig v(r1) val=0.8 rise=1 targ v(o1) val=0.8 fall=1 td=5e-10
+meas tran d1_rise trig v(r1) val=0.8 fall=1 targ v(o1) val=0.8 rise=1 td=3.58333e-09
+meas tran d2_fall trig v(r2) val=0.8 rise=1 targ v(o2) val=0.8 fall=1 td=5e-10
+meas tran d2_rise trig v(r2) val=0.8 fall=1 targ v(o2) val=0.8 rise=1 td=3.58333e-09
+meas tran d3_fall trig v(r3) val=0.8 rise=1 targ v(o3) val=0.8 fall=1 td=5e-10
+meas tran d3_rise trig v(r3) val=0.8 fall=1 targ v(o3) val=0.8 rise=1 td=3.58333e-09
+meas tran d4_fall trig v(r4) val=0.8 rise=1 targ v(o4) val=0.8 fall=1 td=5e-10
+meas tran d4_rise trig v(r4) val=0.8 fall=1 targ v(o4) val=0.8 rise=1 td=3.58333e-09
+meas tran d5_fall trig v(r5) val=0.8 rise=1 targ v(o5) val=0.8 fall=1 td=5e-10
+meas tran d5_rise trig v(r5) val=0.8 fall=1 targ v(o5) val=0.8 rise=1 td=3.58333e-09
+meas tran d6_fall trig v(r6) val=0.8 rise=1 targ v(o6) val=0.8 rise=1 td=5e-10
+meas tran d6_rise trig v(r6) val=0.8 fall=1 targ v(o6) val=0.8 fall=1 td=3.58333e-09
+echo "study 1 fall $&d1_fall"
+echo "study 1 rise $&d1_rise"
+echo "study 2 fall $&d2_fall"
+echo "study 2 rise $&d2_rise"
+echo "study 3 fall $&d3_fall"
+echo "study 3 rise $&d3_rise"
+echo "study 4 fall $&d4_fall"
+echo "study 4 rise $&d4_rise"
+echo "study 5 fall $&d5_fall"
+echo "study 5 rise $&d5_rise"
+echo "study 6 fall $&d6_fall"
+echo "study 6 rise $&d6_rise"
+echo "study done"
+.endc
+.end

@@ -1,4 +1,4 @@
-<!-- Written by tclsh block/study_doc.tcl from build/study/paths, run working tree 2026-12-21 -->
+<!-- Written by tclsh block/study_doc.tcl from build/study/paths, run b98eb45 -->
 # Diffusion inputs and STA
 
 In a pass-transistor cell some inputs reach the source or drain of a transistor and not only its gates. We call them diffusion inputs, and the study finds them in each cell's schematic (`spice/CELL.spice`). The drawn cells with diffusion inputs are tgmux2_1 (A0 and A1), ptxor2_1 (A) and ptxnor2_1 (A). gdiand2_1 has none and is not studied.
@@ -114,11 +114,38 @@ Each cell's datasheet must state the weakest driver that its diffusion inputs we
 
 A cell that misses its limit gets a design change inside its area goal, such as a held diffusion input buffered inside the cell or another circuit, or keeps its row open with the figure. A candidate is simulated on the same paths as the study and compared here row by row.
 
-No candidate has been simulated yet.
+The candidate "buffered circuits at schematic level, doc/sizing/run.sh on 2026-12-21" comes from the results under build/study/candidates/buffered.
+
+| cell | row | corner | study worse (%) | candidate worse (%) | limit (%) | candidate against limit | candidate worse, kit (%) |
+|---|---|---|---|---|---|---|---|
+| ptxnor2_1 | A_Bhi | tt | 19.0 | 2.93 | 10 | meets | -6.03 |
+| ptxnor2_1 | A_Blo | tt | 5.85 | 2.23 | 10 | meets | -4.27 |
+| ptxnor2_1 | B_Ahi | tt | -10.66 | 2.84 | 10 | meets | -6.42 |
+| ptxnor2_1 | B_Alo | tt | 3.16 | 3.73 | 10 | meets | 4.17 |
+| ptxor2_1 | A_Blo | tt | 19.46 | 2.33 | 10 | meets | -5.06 |
+| ptxor2_1 | A_Bhi | tt | 6.17 | 2.33 | 10 | meets | -3.35 |
+| ptxor2_1 | B_Alo | tt | -4.96 | 2.86 | 10 | meets | -6.49 |
+| ptxor2_1 | B_Ahi | tt | -8.79 | 3.73 | 10 | meets | 4.17 |
+| tgmux2_1 | A0_Slo | tt | 5.13 | 2.14 | 10 | meets | -5.38 |
+| tgmux2_1 | A1_Shi | tt | 5.24 | 3.27 | 10 | meets | -6.41 |
+| tgmux2_1 | S_A0lo_A1hi | tt | -8.76 | 2.46 | 10 | meets | -7.76 |
+| tgmux2_1 | S_A0hi_A1lo | tt | -10.5 | 3.53 | 10 | meets | -4.51 |
+| ptxnor2_1 | A_Bhi | ss | 17.42 | 1.53 | 10 | meets | -4.86 |
+| ptxnor2_1 | A_Blo | ss | 2.26 | 1.44 | 10 | meets | 5.13 |
+| ptxnor2_1 | B_Ahi | ss | -13.81 | 1.12 | 10 | meets | -5.18 |
+| ptxnor2_1 | B_Alo | ss | -4.03 | 2.60 | 10 | meets | 6.94 |
+| ptxor2_1 | A_Blo | ss | 18.05 | 1.07 | 10 | meets | 4.17 |
+| ptxor2_1 | A_Bhi | ss | 2.72 | 1.35 | 10 | meets | 4.40 |
+| ptxor2_1 | B_Alo | ss | -7.54 | 1.08 | 10 | meets | -5.21 |
+| ptxor2_1 | B_Ahi | ss | -10.6 | 2.53 | 10 | meets | 6.94 |
+| tgmux2_1 | A0_Slo | ss | 2.04 | 0.86 | 10 | meets | -4.36 |
+| tgmux2_1 | A1_Shi | ss | 2.48 | 1.84 | 10 | meets | -5.44 |
+| tgmux2_1 | S_A0lo_A1hi | ss | -10.14 | 1.00 | 10 | meets | -6.09 |
+| tgmux2_1 | S_A0hi_A1lo | ss | -13.24 | 2.15 | 10 | meets | 7.53 |
 
 ## Runs
 
-Every figure on this page comes from one run of the study (working tree 2026-12-21), which ran `tclsh block/study.tcl CELL --corner CORNER --out build/study/paths/CORNER/CELL` for each cell and corner (`make study`). signoff runs the same paths as its study benches, and its figures are not on this page. Nor is the second check of one path (`block/second_check.tcl`), which is run on its own. The runs read these Liberty files:
+Every figure on this page comes from one run of the study (b98eb45), which ran `tclsh block/study.tcl CELL --corner CORNER --out build/study/paths/CORNER/CELL` for each cell and corner (`make study`). signoff runs the same paths as its study benches, and its figures are not on this page. Nor is the second check of one path (`block/second_check.tcl`), which is run on its own. The runs read these Liberty files:
 
 | corner | study Liberty | kit's Liberty | our Liberty |
 |---|---|---|---|
@@ -129,9 +156,9 @@ Their CPU times were these, with one thread each:
 
 | cell | corner | ngspice (s) | OpenSTA, study (s) | OpenSTA, kit (s) |
 |---|---|---|---|---|
-| tgmux2_1 | tt | 15.82 | 0.07 | 0.82 |
-| tgmux2_1 | ss | 14.89 | 0.07 | 0.60 |
-| ptxor2_1 | tt | 10.03 | 0.07 | 0.84 |
-| ptxor2_1 | ss | 9.81 | 0.07 | 0.58 |
-| ptxnor2_1 | tt | 10.24 | 0.07 | 1.14 |
-| ptxnor2_1 | ss | 11.19 | 0.08 | 0.86 |
+| tgmux2_1 | tt | 12.90 | 0.11 | 0.94 |
+| tgmux2_1 | ss | 17.92 | 0.10 | 0.87 |
+| ptxor2_1 | tt | 11.65 | 0.09 | 0.80 |
+| ptxor2_1 | ss | 11.12 | 0.07 | 0.55 |
+| ptxnor2_1 | tt | 12.42 | 0.10 | 0.85 |
+| ptxnor2_1 | ss | 9.97 | 0.09 | 0.56 |
