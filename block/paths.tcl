@@ -43,24 +43,11 @@ proc ufpac::study::diffusion_inputs {schematic cell inputs} {
     }
     set terminals {}
     set transistors 0
-    set inside 0
-    foreach line [ufpac::netlist_lines $schematic] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
+    foreach element [ufpac::subckt_elements $schematic $cell] {
+        lassign $element line first plain
+        if {[string index $first 0] ni {x m}} {
             continue
         }
-        if {$first eq ".ends"} {
-            set inside 0
-        }
-        if {!$inside || [string index $first 0] ni {x m}} {
-            continue
-        }
-        set plain [lmap word [lrange $words 1 end] {
-            if {[string match *=* $word]} break
-            set word
-        }]
         if {[string index $first 0] eq "x" && ![regexp -nocase {[np]fet} [lindex $plain end]]} {
             continue
         }
@@ -110,19 +97,11 @@ proc ufpac::study::liberty_group {text kind name} {
         error "no $kind ($name) group"
     }
     set open [lindex $found 1]
-    set depth 0
-    set length [string length $text]
-    for {set at $open} {$at < $length} {incr at} {
-        switch -- [string index $text $at] {
-            "\{" {incr depth}
-            "\}" {
-                if {[incr depth -1] == 0} {
-                    return [string range $text [expr {$open + 1}] [expr {$at - 1}]]
-                }
-            }
-        }
+    set close [ufpac::char::closing_brace $text $open]
+    if {$close < 0} {
+        error "$kind ($name) is not closed"
     }
-    error "$kind ($name) is not closed"
+    return [string range $text [expr {$open + 1}] [expr {$close - 1}]]
 }
 
 # The bodies of every timing () group directly inside a pin's body.
@@ -131,20 +110,8 @@ proc ufpac::study::timing_groups {body} {
     set start 0
     while {[regexp -indices -start $start {\mtiming\s*\(\s*\)\s*\{} $body found]} {
         set open [lindex $found 1]
-        set depth 0
-        set closed 0
-        for {set at $open} {$at < [string length $body]} {incr at} {
-            switch -- [string index $body $at] {
-                "\{" {incr depth}
-                "\}" {
-                    if {[incr depth -1] == 0} {
-                        set closed 1
-                        break
-                    }
-                }
-            }
-        }
-        if {!$closed} {
+        set at [ufpac::char::closing_brace $body $open]
+        if {$at < 0} {
             error "a timing group is not closed"
         }
         lappend groups [string range $body [expr {$open + 1}] [expr {$at - 1}]]

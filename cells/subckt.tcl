@@ -51,15 +51,10 @@ proc ufpac::subckt_ports {path name} {
     return {}
 }
 
-# The nets of subcircuit name in the file at path: its ports and every node its element lines
-# name, in the case written. Nodes are the words after an element's name up to its model or
-# subcircuit, so an X line's last plain word and a device's value are left out.
-proc ufpac::subckt_nets {path name} {
-    set ports [subckt_ports $path $name]
-    if {$ports eq ""} {
-        error "no .subckt $name in $path"
-    }
-    set nets $ports
+# The element lines of subcircuit name in the file at path, each as {line name plain}: the
+# line, its element name in lower case and the words after the name up to the first parameter.
+proc ufpac::subckt_elements {path name} {
+    set elements {}
     set inside 0
     foreach line [netlist_lines $path] {
         set words [regexp -all -inline {\S+} $line]
@@ -78,6 +73,22 @@ proc ufpac::subckt_nets {path name} {
             if {[string match *=* $word]} break
             set word
         }]
+        lappend elements [list $line $first $plain]
+    }
+    return $elements
+}
+
+# The nets of subcircuit name in the file at path: its ports and every node its element lines
+# name, in the case written. Nodes are the words after an element's name up to its model or
+# subcircuit, so an X line's last plain word and a device's value are left out.
+proc ufpac::subckt_nets {path name} {
+    set ports [subckt_ports $path $name]
+    if {$ports eq ""} {
+        error "no .subckt $name in $path"
+    }
+    set nets $ports
+    foreach element [subckt_elements $path $name] {
+        lassign $element line first plain
         # an X line ends with its subcircuit, a two-terminal element with its value
         set count [expr {[string index $first 0] eq "x" ? [llength $plain] - 1
                          : [string index $first 0] eq "m" ? 4 : 2}]

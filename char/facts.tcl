@@ -116,6 +116,23 @@ proc ufpac::char::liberty_header {text} {
     return $found
 }
 
+# The index of the brace that closes the one at open in text, or -1 when none does.
+proc ufpac::char::closing_brace {text open} {
+    set depth 0
+    set length [string length $text]
+    for {set at $open} {$at < $length} {incr at} {
+        switch -- [string index $text $at] {
+            "\{" {incr depth}
+            "\}" {
+                if {[incr depth -1] == 0} {
+                    return $at
+                }
+            }
+        }
+    }
+    return -1
+}
+
 # The text of one cell group, found by its braces.
 proc ufpac::char::liberty_cell {text name} {
     set start [string first "cell (\"$name\")" $text]
@@ -123,20 +140,11 @@ proc ufpac::char::liberty_cell {text name} {
         error "the kit Liberty has no cell $name"
     }
     set open [string first "\{" $text $start]
-    set depth 0
-    set length [string length $text]
-    for {set at $open} {$at < $length} {incr at} {
-        switch -- [string index $text $at] {
-            "\{" {incr depth}
-            "\}" {
-                incr depth -1
-                if {$depth == 0} {
-                    return [string range $text $open $at]
-                }
-            }
-        }
+    set close [closing_brace $text $open]
+    if {$close < 0} {
+        error "cell $name in the kit Liberty is not closed"
     }
-    error "cell $name in the kit Liberty is not closed"
+    return [string range $text $open $close]
 }
 
 # What stands directly inside a group, given from its opening brace to its closing one:

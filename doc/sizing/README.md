@@ -71,6 +71,10 @@ The buffered circuits are the only ones that meet 10 % on every row, and they do
 
 With the buffered circuits no input reaches a source or drain, so block/study.tcl, which picks its cells from `spice/`, would no longer take these cells.
 
+## Drawing the buffered XOR
+
+A layout of the buffered ptxor2_1 in 7 sites was tried on 2026-12-21 and does not fit. With twelve devices each row is one strip only in the order BB, B, rail, A, AB, pass, M, pass, AA, AB, rail, M, X (ptxnor2_1 the same with B and BB exchanged), and the n and p rows need B and BB in opposite order at the pass pair. In the drawn 10-device cell a select reaches its pass gate in poly past a contact column, but here unbroken A and AA gates stand on either side of the pass pair, so one of B and BB must drop to li through poly contacts between the two pass gates. Stacking two contacts with a poly line between them in the 1.41 um between the n and p pass devices needs 1.435 um, from the contact's spacing to n and p diffusion (licon.14, and licon.9 with psdm.5a), and Magic's DRC on scratch cells showed each shortfall. Spreading the crossing sideways was DRC clean only with 0.90 um from the A gate to the first pass gate and 0.48 um between the pass gates, 0.54 um more than the row bound, while 7 sites leave 0.18 um over the bound and the AA inverter's wider diffusion takes 0.055 um of that. Eight sites would leave about 0.045 um for the A and B contacts and the AB and M routing, and would miss the area goal of 7 sites in any case. No layout of the buffered XOR or XNOR was therefore drawn, and both cells keep their current circuits and their open rows.
+
 ## Not run
 
 No layout was drawn or extracted for any candidate, and no candidate ran at a corner other than tt and ss. Energy, leakage and the swing benches were not compared. The characteriser's decks stay in the copies under `build/study/candidates/tree/LABEL/build/char`, and only the study decks are kept here.
