@@ -79,13 +79,10 @@ proc ufpac::study::cell_pins {cell} {
     return $pins
 }
 
-# The drawn cells that have an input on a source or drain, which the study takes.
+# The cells the study takes: every drawn cell, so that a cell whose inputs drive gates alone
+# shows how close STA comes where no diffusion input is involved.
 proc ufpac::study::studied_cells {root} {
-    return [lmap cell [ufpac::drawn_cells] {
-        set inputs [dict get [cell_pins $cell] input]
-        if {[diffusion_inputs [file join $root spice $cell.spice] $cell $inputs] eq ""} continue
-        set cell
-    }]
+    return [ufpac::drawn_cells]
 }
 
 # Liberty
@@ -225,6 +222,8 @@ proc ufpac::study::plan_paths {inputs output logic arcs diffusion} {
             if {$pin eq $input || [dict exists $levels $pin]} continue
             set pin
         }]
+        # A free input is taken at every level at which the output follows the switching input.
+        set sensitised 0
         foreach side [ufpac::char::assignments $free] {
             set held {}
             foreach pin $inputs {
@@ -236,11 +235,18 @@ proc ufpac::study::plan_paths {inputs output logic arcs diffusion} {
             set low [ufpac::char::evaluate $logic [dict merge $held [list $input 0]]]
             set high [ufpac::char::evaluate $logic [dict merge $held [list $input 1]]]
             if {$low == $high} {
-                error "$output does not follow $input when \"$when\" at [held_text $held]"
+                if {[llength $free] == 0} {
+                    error "$output does not follow $input when \"$when\" at [held_text $held]"
+                }
+                continue
             }
+            incr sensitised
             lappend paths [dict create number [incr number] input $input \
                 role [expr {$input in $diffusion ? "diffusion" : "gate"}] when $when \
                 row [row_name $input $levels] held $held swing [expr {$high ? "rise" : "fall"}]]
+        }
+        if {!$sensitised} {
+            error "$output follows $input at no level of {$free} when \"$when\""
         }
     }
     return $paths

@@ -136,9 +136,6 @@ proc ufpac::study::prepare {root options} {
     }
     set output [lindex $outputs 0]
     set diffusion [diffusion_inputs [file join $root spice $cell.spice] $cell $inputs]
-    if {[llength $diffusion] == 0} {
-        error "$cell has no input on a source or drain, so the study has no path for it"
-    }
 
     set pvt [string map {sky130_fd_sc_hd__ "" .lib ""} [ufpac::char::kit_liberty_name $corner]]
     set study_folder [expr {[dict exists $options study-liberty] ? [dict get $options study-liberty]

@@ -187,13 +187,25 @@ proc ufpac::doc::page_text {root folder run tree cells others limits candidates}
     lappend lines "# Diffusion inputs and STA" ""
 
     # method
-    set described [lmap cell $cells {
+    set described {}
+    set controls {}
+    foreach cell $cells {
         set inputs [inputs_of [dict get $runs [lindex $corners 0] $cell] diffusion]
-        string cat $cell " (" [and_list $inputs] ")"
-    }]
-    set paragraph "In a pass-transistor cell some inputs reach the source or drain of a transistor and not only its gates. We call them diffusion inputs, and the study finds them in each cell's schematic (`spice/CELL.spice`). The drawn cells with diffusion inputs are [and_list $described]."
+        if {[llength $inputs]} {
+            lappend described [string cat $cell " (" [and_list $inputs] ")"]
+        } else {
+            lappend controls $cell
+        }
+    }
+    set paragraph "In a pass-transistor cell some inputs reach the source or drain of a transistor and not only its gates. We call them diffusion inputs, and the study finds them in each cell's schematic (`spice/CELL.spice`)."
+    if {[llength $described]} {
+        append paragraph " The drawn cells with diffusion inputs are [and_list $described]."
+    }
+    if {[llength $controls]} {
+        append paragraph " [and_list $controls] [expr {[llength $controls] == 1 ? "has" : "have"}] none, and [expr {[llength $controls] == 1 ? "is" : "are"}] studied as well, to show how close STA comes where every input drives gates alone."
+    }
     if {[llength $others]} {
-        append paragraph " [and_list $others] [expr {[llength $others] == 1 ? "has" : "have"}] none and [expr {[llength $others] == 1 ? "is" : "are"}] not studied."
+        append paragraph " [and_list $others] [expr {[llength $others] == 1 ? "is" : "are"}] not studied."
     }
     lappend lines $paragraph ""
     lappend lines "When the pass device of a diffusion input conducts, the input's driver charges the pass node and the stage behind it, so the driver's strength is part of the cell's delay. Our Liberty tables were characterised with ideal sources on every input, and the driver's Liberty sees our cell only as the input's pin capacitance. Neither view carries the current that flows from the driver through the cell. The same holds for a diffusion input that is held while a gate input switches, because its holder then supplies the pass node. STA can therefore be off on these paths in either direction, and the study measures by how much." ""

@@ -113,6 +113,17 @@ test study-paths-static {an arc whose output does not follow its input fails} -b
     ufpac::study::plan_paths {A B} X "(A&B)" {{related A when !B}} {A}
 } -returnCodes error -result {X does not follow A when "!B" at B=0}
 
+test study-paths-sensitised {an arc without a when takes only the free levels at which the output follows} -body {
+    set paths [ufpac::study::plan_paths {A B} X "(A&B)" {{related A when {}} {related B when {}}} {}]
+    lmap path $paths {
+        list [dict get $path row] [dict get $path role] [dict get $path held] [dict get $path swing]
+    }
+} -result {{A gate {B 1} rise} {B gate {A 1} rise}}
+
+test study-paths-never-sensitised {an arc that no free level sensitises fails} -body {
+    ufpac::study::plan_paths {A B C} X "(A&B&!B)" {{related A when {}}} {}
+} -returnCodes error -result {X follows A at no level of {B C} when ""}
+
 # worse edge
 
 test study-worse-orders {the largest magnitude wins in either order} -body {
@@ -196,9 +207,8 @@ test study-arguments-half {--corner without --out fails} -body {
     ufpac::study::arguments {ptxor2_1 --corner tt}
 } -returnCodes error -result {--corner and --out go together}
 
-test study-bench-gate-only {a cell without a pass input fails rather than printing nothing} -body {
-    set status [catch {exec tclsh [file join $root block study.tcl] gdiand2_1 --corner tt --out [file join $root build study paths nokit] 2>@1} console]
-    list $status [lindex [split $console \n] 0]
-} -result {1 {study: gdiand2_1 has no input on a source or drain, so the study has no path for it}}
+test study-cells-every-drawn {every drawn cell is studied, gate-only cells among them} -body {
+    expr {[ufpac::study::studied_cells $root] eq [ufpac::drawn_cells]}
+} -result 1
 
 cleanupTests
