@@ -88,7 +88,8 @@ liberty:
 benches:
 	$(call timed,swing benches,tclsh benches/generate.tcl build/benches && tclsh block/entries.tcl build/study/study.toml)
 
-# The diffusion-input study outside signoff, every studied cell at both corners, and its page.
+# The diffusion-input study outside signoff, every studied cell at both corners, and its page,
+# with a design candidate's results beside it when CANDIDATES names their folder.
 # signoff runs the same paths as its study benches, so make does not run this, and the page it
 # writes, doc/diffusion_inputs.md, is committed with the run it names.
 study:
@@ -96,6 +97,7 @@ study:
 	$(call timed,study,for corner in $(CORNERS); do for cell in $$(tclsh block/study.tcl --cells); do \
 		tclsh block/study.tcl $$cell --corner $$corner --out build/study/paths/$$corner/$$cell || exit 1; done; done \
 		&& tclsh block/study_doc.tcl build/study/paths "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')" doc/diffusion_inputs.md \
+			$(if $(CANDIDATES),--candidates $(CANDIDATES) --label "$(CANDIDATES_LABEL)") \
 		&& tclsh block/second_check.tcl build/study/paths/tt/ptxor2_1)
 
 # one path of the study simulated again by a separate deck, and its STA stages worked from the tables

@@ -8,7 +8,7 @@ namespace eval ufpac {
             ports {A0 A1 S VGND VNB VPB VPWR X}
             directions {A0 input A1 input S input X output}
             pass_nodes {M}
-            swing {M {logic "(A0&!S) | (A1&S)" restores MB low 0.05 high 1.55}}
+            swing {M {logic "!((A0&!S) | (A1&S))" restores X low 0.05 high 1.55}}
             kit sky130_fd_sc_hd__mux2_1
             kit_sites 9
             row_bound 8

@@ -1,92 +1,130 @@
-# Transmission-gate 2:1 mux on 8 sites, with the S inverter on the left, the pass strip in
-# the middle and both output inverters, sharing their supply column, on the right. S and SB
-# cross once in the band. S stays in poly, and SB reaches its N gate and its P gate through
-# poly contacts on either side of the pass strip, joined in li. A0, A1, M and X make their
-# N to P connections in metal1, which leaves the band's li to SB, M and MB.
+# Buffered transmission-gate 2:1 mux on 8 sites. Each row is one strip: the S inverter, the A0
+# inverter, the pass pair, the A1 inverter and the output inverter, which restores the pass
+# node M. The pass pair's gates swap S and SB between the rows, so SB crosses in poly round a
+# riser in the widened M column while S reaches both of its pass gates through poly contacts
+# joined in li. A0B, M, A1B and X join their rows in metal1, and SB's N contact reaches its li
+# in metal1, which leaves the band's li to the gate nets and to M's run to the output gate.
 
 ufpac::cell_begin tgmux2_1 8
 
-# S inverter
-ufpac::strip n 0.135 0.235 0.655 {c g c} {0.42}
-ufpac::strip p 0.135 1.845 2.485 {c g c}
-ufpac::paint li 0.175 0 0.345 0.585
-ufpac::paint li 0.175 1.98 0.345 2.72
-ufpac::paint li 0.595 0.255 0.765 2.31
+# strips
+# The A0 and A1 inverters and the output inverter are wider than the pass pair. Their extra
+# diffusion is painted ahead of the strips so that the contacts land on it, and each step keeps
+# 0.075 um from the narrower gate's poly and 0.25 um from the wider one. The output PMOS is
+# 0.98 um wide, not 1 um, so that its diffusion keeps 0.235 um from the A1 poly contact.
+ufpac::paint ndiff 2.84 0.655 3.525 0.885
+ufpac::paint pdiff 0.135 1.845 1.24 2.065
+ufpac::paint pdiff 2.36 1.845 2.84 2.065
+ufpac::paint pdiff 2.84 1.505 3.525 2.065
 
-# transmission gates
-ufpac::strip n 1.075 0.235 0.655 {c g c g c} {0.42}
-ufpac::strip p 1.075 2.065 2.485 {c g c g c} {2.30}
+set columns {0.26 0.68 1.155 1.64 2.45 2.93 3.40}
+set gates {0.47 0.89 1.425 2.21 2.69 3.19}
+set items_n {}
+set items_p {}
+foreach x $columns rows_p {2.30 2.30 2.30 2.30 2.30 {1.97 2.31} {1.72 2.30}} gate [concat $gates {{}}] {
+    lappend items_n [list c $x 0.42]
+    lappend items_p [list c $x $rows_p]
+    if {$gate ne ""} {
+        lappend items_n [list g $gate]
+        lappend items_p [list g $gate]
+    }
+}
+ufpac::strip_at n 0.235 0.655 $items_n
+ufpac::strip_at p 2.065 2.485 $items_p
+ufpac::paint scnmos 3.115 0.655 3.265 0.885
+foreach x {0.47 0.89 2.69} {
+    ufpac::paint scpmoshvt [expr {$x - 0.075}] 1.845 [expr {$x + 0.075}] 2.065
+}
+ufpac::paint scpmoshvt 3.115 1.505 3.265 2.065
 
-# output inverters
-# Both inverters take the output's sizes. A notch at their shared supply column would need
-# the two gates 0.055 um further apart, and the row has only 0.02 um to spare.
-ufpac::strip n 2.435 0.235 0.885 {c g c g c}
-ufpac::strip p 2.435 1.485 2.485 {c g c g c}
-ufpac::paint li 2.895 0 3.065 0.745
-ufpac::paint li 2.895 1.63 3.065 2.72
+# supplies
+foreach x {0.68 2.93} {
+    ufpac::paint li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] 0.585
+}
+ufpac::paint li 0.595 2.135 0.765 2.72
+ufpac::paint li 2.845 1.795 3.015 2.72
 
-# S in poly
-ufpac::paint poly 0.395 0.785 0.545 1.715
-ufpac::polycon 0.30 1.16
-ufpac::pin S 0 3
-ufpac::paint poly 0.395 1.305 1.485 1.455
-ufpac::paint poly 1.335 1.09 1.485 1.935
-ufpac::paint poly 1.335 1.09 1.905 1.24
-ufpac::paint poly 1.755 0.785 1.905 1.24
+# gates that cross the band
+foreach x {0.47 0.89 2.69} {
+    ufpac::paint poly [expr {$x - 0.075}] 0.655 [expr {$x + 0.075}] 1.845
+}
+ufpac::paint poly 3.115 0.885 3.265 1.505
 
-# SB to the pass gates
-ufpac::paint poly 0.755 0.73 1.485 0.88
-ufpac::polycon 0.89 0.93
-ufpac::paint li 0.595 0.765 0.975 1.095
-ufpac::paint poly 1.755 1.535 1.905 1.935
-ufpac::polycon 2.0 1.67 h
-ufpac::paint li 0.765 1.585 1.835 1.755
+# S
+# S's pin contact sits above the A0 contact on the left, and its li runs along the band to the
+# P gate of the A0 pass device and the N gate of the A1 pass device.
+ufpac::polycut 0.47 1.52
+ufpac::paint li 0.305 1.435 0.775 1.615
+ufpac::pin S 1 4
+ufpac::paint li 0.605 1.185 0.775 1.615
+ufpac::paint li 0.605 1.185 2.355 1.355
+ufpac::paint poly 1.35 1.27 1.50 2.065
+ufpac::polycut 1.40 1.27 h
+ufpac::paint poly 2.135 0.655 2.285 1.205
+ufpac::polycut 2.27 1.205
+ufpac::paint li 2.105 1.12 2.435 1.29
 
-# The second SB contact sits above the band, so its NPC is carried down to the band's.
-ufpac::npc_hint 1.815 1.30 2.185 1.55
+# SB
+# The N gate of the A0 pass device turns right under S's poly contact, rises in the M column
+# and turns into the P gate of the A1 pass device above S's other contact.
+ufpac::paint poly 1.35 0.655 1.50 0.895
+ufpac::paint poly 1.35 0.745 1.925 0.895
+ufpac::paint poly 1.775 0.745 1.925 1.81
+ufpac::paint poly 1.775 1.66 2.285 1.81
+ufpac::paint poly 2.135 1.66 2.285 2.065
+ufpac::polycut 2.0 1.745
+ufpac::paint li 0.175 1.795 2.165 1.965
+ufpac::paint li 1.835 1.66 2.165 1.83
+ufpac::paint li 0.175 1.795 0.345 2.465
+ufpac::licon1 0.26 0.495 h
+ufpac::licon1 0.26 1.88
+ufpac::paint metal1 0.19 0.38 0.33 2.025
 
 # A0
-ufpac::paint li 0.935 0.255 1.285 0.585
-ufpac::paint li 0.935 2.135 1.285 2.465
-ufpac::licon1 1.02 0.495 h
-ufpac::licon1 1.02 2.225 h
-ufpac::paint metal1 0.95 0.38 1.09 2.34
-ufpac::pin A0 2 6
+ufpac::polycut 0.89 0.93
+ufpac::paint li 0.605 0.775 0.975 0.945
+ufpac::paint li 0.725 0.845 1.055 1.015
+ufpac::pin A0 1 2
+
+# A0B
+ufpac::licon1 1.155 0.495 h
+ufpac::licon1 1.155 2.225 h
+ufpac::paint metal1 1.085 0.38 1.225 2.34
 
 # M
-ufpac::licon1 1.62 0.495 h
-ufpac::licon1 1.62 2.225 h
-ufpac::paint metal1 1.55 0.38 1.69 2.34
-ufpac::polycon 2.25 1.16
-ufpac::licon1 2.25 1.16
-ufpac::paint metal1 1.55 1.09 2.365 1.23
-ufpac::paint poly 2.385 1.085 2.695 1.235
-ufpac::paint poly 2.695 1.015 2.845 1.355
-ufpac::node M 2.25 1.16
+# M leaves its column in li low in the band, across the pass gates' poly, and meets the output
+# gate through a poly contact beside the A1 contact.
+ufpac::licon1 1.64 0.495 h
+ufpac::licon1 1.64 2.225 h
+ufpac::paint metal1 1.57 0.38 1.71 2.34
+ufpac::paint li 1.555 0.255 1.725 0.925
+ufpac::paint li 1.555 0.755 3.375 0.925
+ufpac::paint li 3.125 0.755 3.375 1.245
+ufpac::paint li 3.125 1.075 3.455 1.245
+ufpac::polycut 3.29 1.16
+ufpac::node M 2.0 0.84
+
+# A1B
+ufpac::licon1 2.45 0.495 h
+ufpac::licon1 2.45 2.225 h
+ufpac::paint metal1 2.38 0.38 2.52 2.34
 
 # A1
-# A1's metal1 passes right of M's gate contact, which M reaches from the left.
-ufpac::paint li 1.955 0.255 2.285 0.585
-ufpac::paint li 1.955 2.135 2.285 2.465
-ufpac::licon1 2.20 0.495 h
-ufpac::licon1 2.20 2.225 h
-ufpac::paint metal1 2.055 0.38 2.645 0.61
-ufpac::paint metal1 2.505 0.38 2.645 2.34
-ufpac::paint metal1 2.055 2.11 2.645 2.34
-ufpac::pin A1 4 6
-
-# MB
-# MB's li steps 0.03 um right across the band to keep clear of M's poly contact.
-ufpac::paint li 2.475 0.415 2.675 0.83
-ufpac::paint li 2.505 0.80 2.675 1.52
-ufpac::paint li 2.475 1.495 2.675 1.70
-ufpac::paint li 2.675 1.075 3.105 1.245
-ufpac::polycon 3.19 1.16
-ufpac::paint poly 3.115 1.015 3.265 1.355
-ufpac::node MB 2.59 1.16
+ufpac::polycut 2.77 1.18
+ufpac::paint li 2.605 1.095 2.935 1.265
+ufpac::paint li 2.685 1.095 2.855 1.615
+ufpac::paint li 2.685 1.445 3.075 1.615
+ufpac::pin A1 6 4
 
 # X
-ufpac::licon1 3.40 0.58
-ufpac::licon1 3.40 1.80
-ufpac::paint metal1 3.33 0.435 3.47 1.945
+ufpac::licon1 3.40 0.495 h
+ufpac::licon1 3.40 1.72
+ufpac::paint metal1 3.33 0.38 3.47 1.865
 ufpac::pin X 7 6
+
+# poly contacts outside the band
+# Each gets NPC down or up to the band's, since Magic would otherwise leave a gap narrower
+# than the NPC spacing rule.
+ufpac::npc_hint 0.285 1.30 0.655 1.715
+ufpac::npc_hint 0.705 0.745 1.075 1.00
+ufpac::npc_hint 1.815 1.30 2.185 1.65

@@ -252,7 +252,7 @@ An input pin has an `internal_power` group of its own where it can move while th
 
 ## Energy from every source
 
-In a pass-transistor cell the supplies are not the only sources. When S of tgmux2_1 rises with A0 = 0 and A1 = 1, the transmission gate of A1 opens and the source on A1 charges the pass node M, while VPWR drives only the two inverters after it. In the second simulation below, at @POINT_NS@ ns and @POINT_FF@ fF at tt, that edge takes @SUPPLY_RISE@ fJ from the supplies beyond half the load's CV², and @HELD_RISE@ fJ from A1. The all-source figure is the supply figure plus the energy of the moving input's source and the charge of each held input at its level. For this edge it is @ALL_RISE@ fJ.
+In a pass-transistor cell the supplies are not the only sources: an input that reaches a source or drain charges the pass node through the open gate. tgmux2_1 passes A0 and A1 through its own inverters first, so its inputs give only their gate charge. When S of tgmux2_1 rises with A0 = 0 and A1 = 1, the transmission gate of A1B opens and the A1 inverter pulls the pass node M low. In the second simulation below, at @POINT_NS@ ns and @POINT_FF@ fF at tt, that edge takes @SUPPLY_RISE@ fJ from the supplies beyond half the load's CV², and @HELD_RISE@ fJ from A1. The all-source figure is the supply figure plus the energy of the moving input's source and the charge of each held input at its level. For this edge it is @ALL_RISE@ fJ.
 
 Liberty carries the supply figure. A power tool counts the charge of the moving input through its pin capacitance and the Liberty of its driver, but no view counts the charge that a held input supplies, so the all-source figure is the fairer measure of a pass cell. It cannot stand in Liberty, because signoff's arcs check compares each pin's rise plus fall energy with what the supplies give. An all-source figure, with the energy of the moving pin's capacitance taken out, fell 2.47 times below that on a diffusion input (Design review, finding T2). We therefore keep the all-source figure for datasheets and the kit comparison. The table gives it for every arc of tgmux2_1 and ptxor2_1, for a rising and a falling edge together, at the table point nearest 0.05 ns and 4 fF (the point of the `specify` delays in the Verilog models). The last column is what the input sources gave.
 
@@ -262,7 +262,7 @@ Liberty carries the supply figure. A power tool counts the charge of the moving 
 
 ## Leakage
 
-After the transients the deck takes a DC operating point in every input state, with gmin at 1e-15 S, because the default of 1e-12 S adds several times the leakage of these cells. The `leakage_power` of a state is the DC power of all sources, inputs included. A held input that leaks through an off transmission gate into another input dissipates that power in our cell, and the Liberty of its driver does not count it. The supplies alone give a little less, as the states of tgmux2_1 at tt show (in pW):
+After the transients the deck takes a DC operating point in every input state, with gmin at 1e-15 S, because the default of 1e-12 S adds several times the leakage of these cells. The `leakage_power` of a state is the DC power of all sources, inputs included. A held input that leaks through an off transmission gate into another input dissipates that power in our cell, and the Liberty of its driver does not count it. The inputs of tgmux2_1 reach gates only, so in its states at tt the supplies give the figure of all sources (in pW):
 
 | state | all sources | supplies |
 |---|---|---|

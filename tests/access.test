@@ -88,20 +88,20 @@ test access-1.3 {the routing leaves no violation and no pin without access} -bod
         [report_line $clean "pins with none"]
 } -result [list 1 [format "%-8s %-28s %s" PASS "pins with none" none]]
 
-# pin S moved three sites right, under the met1 strap of the M node
+# pin A1 moved left, under the met1 strap of A1B
 
 set moved_lef [file join $out moved_lef tgmux2_1.lef]
-access_case::move_pin [file join $root lef tgmux2_1.lef] $moved_lef S 1.38
+access_case::move_pin [file join $root lef tgmux2_1.lef] $moved_lef A1 -0.43
 set moved [run_access moved tgmux2_1 [file dirname $moved_lef]]
 
 test access-2.1 {a pin with no access point fails with exit status 1} -body {
     list [lindex $moved 0] [last_line $moved]
 } -result {1 {FAIL access}}
 
-test access-2.2 {the report names pin S in every orientation and passes the others} -body {
-    list [regexp {^FAIL\s+tgmux2_1/S\s+0\s+0\s+0\s+0\s+none in N, FN, FS, S$} \
-            [report_line $moved tgmux2_1/S]] \
-        [regexp {^FAIL\s+pins with none\s+tgmux2_1/S in N, FN, FS, S \(DRT-0073\)} \
+test access-2.2 {the report names pin A1 in every orientation and passes the others} -body {
+    list [regexp {^FAIL\s+tgmux2_1/A1\s+0\s+0\s+0\s+0\s+none in N, FN, FS, S$} \
+            [report_line $moved tgmux2_1/A1]] \
+        [regexp {^FAIL\s+pins with none\s+tgmux2_1/A1 in N, FN, FS, S \(DRT-0073\)} \
             [report_line $moved "pins with none"]] \
         [regexp {^PASS} [report_line $moved tgmux2_1/A0]] \
         [regexp {^PASS} [report_line $moved tgmux2_1/X]]

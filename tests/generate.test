@@ -314,12 +314,12 @@ test generate-lef-garbled {a pin rectangle the generator cannot read fails with 
     file copy [file join $root cells library.tcl] [file join $tree cells]
     set text [read_text [file join $root lef tgmux2_1.lef]]
     set handle [open [file join $tree lef tgmux2_1.lef] w]
-    puts -nonewline $handle [string map {"RECT 0.935 2.135 1.285 2.465 ;" "RECT 0.935 2.135 1.285 ;"} $text]
+    puts -nonewline $handle [string map {"RECT 0.725 0.945 1.055 1.015 ;" "RECT 0.725 0.945 1.055 ;"} $text]
     close $handle
 } -body {
     set status [catch {exec tclsh [file join $tree faults generate.tcl] tgmux2_1 lef_pin_moved} message options]
     list [lindex [dict get $options -errorcode] 0] [lindex [dict get $options -errorcode] 2] \
-        [string match "*unparsed rectangle of pin A0 in lef/tgmux2_1.lef: RECT 0.935 2.135 1.285 ;*" $message]
+        [string match "*unparsed rectangle of pin A0 in lef/tgmux2_1.lef: RECT 0.725 0.945 1.055 ;*" $message]
 } -result {CHILDSTATUS 1 1}
 
 # A supply-only cell, such as a filler, is a valid table entry with no signal pin. It is

@@ -106,7 +106,7 @@ set lvs [ufpac $folder [list lvs $clean $schematic]]
 test lvs-clean {signoff's lvs items on tgmux2_1 pass, quoted in the report} -body {
     list $lvs [lines $folder lvs tgmux2_1 {PASS*lvs tgmux2_1 *}]
 } -result [list {0 {{PASS lvs tgmux2_1} {ufpac lvs: 1 cells, 1 passed, 0 failed, 0 could not run}}} \
-    [list {PASS     lvs tgmux2_1         signoff says "10 devices and 8 ports match"}]]
+    [list {PASS     lvs tgmux2_1         signoff says "12 devices and 8 ports match"}]]
 
 set piped [ufpac_lines $folder [list abut {*}[lsort [glob [file join $folder glob *.mag]]]] "" qa-abut-*]
 set abut [list [lindex $piped 0] [lmap pair [lindex $piped 1] {lindex $pair 0}]]
@@ -269,17 +269,17 @@ set run [ufpac $folder [list lef $clean]]
 test lef-clean {tgmux2_1 passes signoff's lef items, the pin comparison and its cuts, with no finding} -body {
     list [lindex $run 0] [lsort -unique [lmap line [lines $folder lef tgmux2_1 {[A-Z]*}] {lindex $line 0}]] \
         [lines $folder lef tgmux2_1 {[A-Z]*  cuts  *}] [lines $folder lef tgmux2_1 {FINDING*}] [lindex [report $folder lef tgmux2_1] end]
-} -result {0 PASS {{PASS     cuts                 25 mcon cuts in the layout, all in the LEF}} {} {PASS lef tgmux2_1}}
+} -result {0 PASS {{PASS     cuts                 26 mcon cuts in the layout, all in the LEF}} {} {PASS lef tgmux2_1}}
 
 set run [ufpac $folder [list lef $clean $moved_lef]]
 test lef-pin-moved {a LEF pin rectangle 0.46 um off its paint fails, with its layer and place} -body {
     list [lindex $run 0] [lines $folder lef tgmux2_1 {note: LEF:*}] [lines $folder lef tgmux2_1 {FAIL*pin A0*}]
-} -match glob -result [list 1 [list "note: LEF: $moved_lef"] {{FAIL     pin A0 *li1 (0.935, 2.385) to (1.285, 2.465) is in the layout's net but not in the LEF pin*li1 (1.395, 2.135) to (1.745, 2.465) is in the LEF pin but not in the layout's net*}}]
+} -match glob -result [list 1 [list "note: LEF: $moved_lef"] {{FAIL     pin A0 *li1 (0.805, 0.945) to (0.975, 1.015) is in the layout's net but not in the LEF pin*li1 (1.185, 0.945) to (1.515, 1.015) is in the LEF pin but not in the layout's net*}}]
 
 set run [ufpac $folder [list lef $clean $uncut_lef]]
 test lef-cuts-missing {layout cuts the LEF lacks are a finding, and the cell still passes} -body {
     list [lindex $run 0] [lines $folder lef tgmux2_1 {[A-Z]*  cuts  *}] [lindex [report $folder lef tgmux2_1] end]
-} -match glob -result {0 {{FINDING  cuts                 25 mcon cuts in the layout, 0 in the LEF; 25 of the layout's are not in the LEF, at (0.230, 2.720), * and 19 more}} {PASS lef tgmux2_1}}
+} -match glob -result {0 {{FINDING  cuts                 26 mcon cuts in the layout, 0 in the LEF; 26 of the layout's are not in the LEF, at (0.230, 2.720), * and 20 more}} {PASS lef tgmux2_1}}
 
 set garbled_lef [file join $lef_folder tgmux2_1_garbled.lef]
 set handle [open $garbled_lef w]

@@ -80,7 +80,7 @@ test study-diffusion-drawn {the drawn cells' schematics} -body {
     lmap {cell inputs} {tgmux2_1 {A0 A1 S} ptxor2_1 {A B} ptxnor2_1 {A B} gdiand2_1 {A B}} {
         list $cell [ufpac::study::diffusion_inputs [file join $root spice $cell.spice] $cell $inputs]
     }
-} -result {{tgmux2_1 {A0 A1}} {ptxor2_1 A} {ptxnor2_1 A} {gdiand2_1 {}}}
+} -result {{tgmux2_1 {}} {ptxor2_1 A} {ptxnor2_1 A} {gdiand2_1 {}}}
 
 test study-diffusion-no-cell {a schematic without the cell fails} -body {
     ufpac::study::diffusion_inputs [file join $cases passgate.spice] nokit_1 {A}

@@ -174,8 +174,16 @@ test deck-threshold-copy {the threshold copy holds M by a source and reads X bes
         [regexp -inline -line {^meas dc .*$} $deck]
 } -result {{{xthr_M 0 0 0 0 vpwr vpwr thr_M_out_X gdiand2_1}} {{Vforce_M xthr_M.M 0 0}} {{meas dc M_threshold when v(thr_M_out_X)=v(xthr_M.M)}}}
 
-test deck-inner-restoring-node {tgmux2_1's threshold is read on MB inside the copy} -body {
-    regexp -inline -line {^meas dc .*$} [library_deck tgmux2_1]
+# tgmux2_1's entry with M restored on MB, an inner net of the two-inverter schematics below
+proc inner_restoring_info {} {
+    set info [ufpac::cell_info tgmux2_1]
+    dict set info swing M restores MB
+    return $info
+}
+
+test deck-inner-restoring-node {a threshold restored on an inner net is read on it inside the copy} -body {
+    set deck [ufpac::swing::deck tgmux2_1 [inner_restoring_info] [file join $cases tgmux2_1_two_inverters.spice]]
+    regexp -inline -line {^meas dc .*$} $deck
 } -result {{meas dc M_threshold when v(xthr_M.MB)=v(xthr_M.M)}}
 
 test deck-figures {the deck echoes the five figures of each pass node} -body {
@@ -196,7 +204,7 @@ test deck-no-pass-node {a pass node missing from the netlist fails} -body {
 } -returnCodes error -match glob -result {gdiand2_1: node M is not in the netlist of *gdiand2_1_no_pass_node.spice}
 
 test deck-no-restoring-node {a restoring node missing from the netlist fails} -body {
-    library_deck tgmux2_1 [file join $cases tgmux2_1_no_restoring_node.spice]
+    ufpac::swing::deck tgmux2_1 [inner_restoring_info] [file join $cases tgmux2_1_no_restoring_node.spice]
 } -returnCodes error -match glob -result {tgmux2_1: node MB is not in the netlist of *tgmux2_1_no_restoring_node.spice}
 
 test deck-garbled-subckt {a garbled .subckt line fails} -body {
