@@ -11,7 +11,7 @@ namespace eval ufpac {
             swing {M {logic "!((A0&!S) | (A1&S))" restores X low 0.05 high 1.55}}
             kit sky130_fd_sc_hd__mux2_1
             kit_sites 9
-            row_bound 8
+            row_bound 7
             target 8
             drawn 1
         }

@@ -95,7 +95,7 @@ To use the library in an OpenROAD-flow-scripts design of your own on sky130hd, r
 
 The A inputs of ptxor2_1 and ptxnor2_1 reach the source or drain of a pass device, so the cell that drives such a pin sees the pass node and the gates behind it through the pass gate's resistance. Our Liberty is measured with ideal sources, as signoff's arcs check measures it again, and OpenSTA sees the driver and any holder of such a pin only through the pin's capacitance. The study holds OpenSTA to 10 % of ngspice on short paths built from kit cells. `block/paths.tcl` finds the diffusion inputs in each schematic and builds, for every Liberty arc of every input, a path in which a kit inv_1 driven by a 50 ps ramp switches that input, kit inv_1 cells hold the other inputs at the levels the arc's `when` needs (a free input at both levels), and a kit inv_1 loads the output. All parts come from `signoff extract`. ngspice simulates the paths of a cell in one session, and OpenSTA times the same paths twice, with our own characterisation of the kit's inv_1 and buf_1 (the study Liberty, which `make study-drivers` writes into `build/study/liberty/` with the characteriser's `-to` and `-prefix` options) and with the kit's shipped Liberty.
 
-Every drawn cell is studied, so gdiand2_1, whose inputs drive gates alone, shows how close the method comes without a diffusion input (within 3.1 % at tt and ss). signoff runs the study as one command bench a cell (`tclsh block/study.tcl CELL`, listed in `signoff/study.toml`, which `block/entries.tcl` writes), and a spec row for each arc holds the worse edge's difference to 10 % at tt and ss. `make study` runs the same paths outside signoff and writes `doc/diffusion_inputs.md`, which gives the method, every path at both corners with both STA figures, and the design changes tried, and `make study-check` (part of `make test`) simulates one path again with a separate deck and works its two STA stages from the Liberty tables. Six of the fourteen rows miss today, and each stands in `signoff/pending` with its figures. When a gate input switches while a diffusion input is held, the holder must charge the pass node, so STA is 10 to 14 % optimistic (tgmux2_1's S, and B of the XOR cells with A held high). When the XOR cells' A switches, the driver sees the 7 fF pin through the pass gate and is faster than its table says, so STA is 17 to 19 % pessimistic. Buffering the diffusion inputs inside the cell brings every row within 4 % at schematic level (`doc/sizing/README.md`), but the buffered XOR and XNOR do not fit their 7-site goal.
+Every drawn cell is studied, so tgmux2_1 and gdiand2_1, whose inputs drive gates alone, show how close the method comes without a diffusion input (within 3.1 % at tt and ss). signoff runs the study as one command bench a cell (`tclsh block/study.tcl CELL`, listed in `signoff/study.toml`, which `block/entries.tcl` writes), and a spec row for each arc holds the worse edge's difference to 10 % at tt and ss. `make study` runs the same paths outside signoff and writes `doc/diffusion_inputs.md`, which gives the method, every path at both corners with both STA figures, and the design changes tried, and `make study-check` (part of `make test`) simulates one path again with a separate deck and works its two STA stages from the Liberty tables. Four of the fourteen rows miss today, all of ptxor2_1 and ptxnor2_1, and each stands in `signoff/pending` with its figures. When B switches while a kit inv_1 holds A high, the holder must charge the pass node, so STA is 10.6 to 13.8 % optimistic. When A switches, the driver sees the 7 fF pin through the pass gate and is faster than its table says, so STA is 17.4 to 19.5 % pessimistic. tgmux2_1 missed the same way on S (up to 13.2 % optimistic at ss) until A0 and A1 were buffered inside the cell, on the same 8 sites. The buffered XOR and XNOR meet 10 % at schematic level but do not fit their 7-site goal (`doc/sizing/README.md`).
 
 
 ## QA kit

@@ -1,7 +1,7 @@
-<!-- Written by tclsh block/study_doc.tcl from build/study/paths, run b98eb45 -->
+<!-- Written by tclsh block/study_doc.tcl from build/study/paths, run aabaf81 -->
 # Diffusion inputs and STA
 
-In a pass-transistor cell some inputs reach the source or drain of a transistor and not only its gates. We call them diffusion inputs, and the study finds them in each cell's schematic (`spice/CELL.spice`). The drawn cells with diffusion inputs are tgmux2_1 (A0 and A1), ptxor2_1 (A) and ptxnor2_1 (A). gdiand2_1 has none and is not studied.
+In a pass-transistor cell some inputs reach the source or drain of a transistor and not only its gates. We call them diffusion inputs, and the study finds them in each cell's schematic (`spice/CELL.spice`). The drawn cells with diffusion inputs are ptxor2_1 (A) and ptxnor2_1 (A). tgmux2_1 and gdiand2_1 have none, and are studied as well, to show how close STA comes where every input drives gates alone.
 
 When the pass device of a diffusion input conducts, the input's driver charges the pass node and the stage behind it, so the driver's strength is part of the cell's delay. Our Liberty tables were characterised with ideal sources on every input, and the driver's Liberty sees our cell only as the input's pin capacitance. Neither view carries the current that flows from the driver through the cell. The same holds for a diffusion input that is held while a gate input switches, because its holder then supplies the pass node. STA can therefore be off on these paths in either direction, and the study measures by how much.
 
@@ -17,30 +17,30 @@ The edge is that of the cell's input. The study column uses the study Liberty fo
 
 | cell | corner | row | input | held inputs | edge | ngspice (ps) | STA, study (ps) | difference (%) | STA, kit (ps) | difference, kit (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tgmux2_1 | tt | A0_Slo | A0 (diffusion) | A1 = 0, S = 0 | fall | 149.09 | 156.73 | 5.12 | 157.56 | 5.69 |
-| tgmux2_1 | tt | A0_Slo | A0 (diffusion) | A1 = 0, S = 0 | rise | 208.13 | 217.97 | 4.72 | 196.94 | -5.38 |
-| tgmux2_1 | tt | A0_Slo | A0 (diffusion) | A1 = 1, S = 0 | fall | 149.07 | 156.73 | 5.13 | 157.56 | 5.70 |
-| tgmux2_1 | tt | A0_Slo | A0 (diffusion) | A1 = 1, S = 0 | rise | 208.16 | 217.97 | 4.71 | 196.94 | -5.39 |
-| tgmux2_1 | tt | A1_Shi | A1 (diffusion) | A0 = 0, S = 1 | fall | 147.16 | 152.45 | 3.60 | 153.31 | 4.18 |
-| tgmux2_1 | tt | A1_Shi | A1 (diffusion) | A0 = 0, S = 1 | rise | 211.36 | 222.43 | 5.24 | 201.72 | -4.56 |
-| tgmux2_1 | tt | A1_Shi | A1 (diffusion) | A0 = 1, S = 1 | fall | 147.15 | 152.45 | 3.60 | 153.31 | 4.19 |
-| tgmux2_1 | tt | A1_Shi | A1 (diffusion) | A0 = 1, S = 1 | rise | 211.36 | 222.43 | 5.24 | 201.72 | -4.56 |
-| tgmux2_1 | tt | S_A0lo_A1hi | S (gate) | A0 = 0, A1 = 1 | fall | 211.78 | 205.37 | -3.03 | 205.82 | -2.81 |
-| tgmux2_1 | tt | S_A0lo_A1hi | S (gate) | A0 = 0, A1 = 1 | rise | 257.96 | 235.36 | -8.76 | 219.65 | -14.85 |
-| tgmux2_1 | tt | S_A0hi_A1lo | S (gate) | A0 = 1, A1 = 0 | fall | 237.83 | 212.86 | -10.50 | 213.99 | -10.02 |
-| tgmux2_1 | tt | S_A0hi_A1lo | S (gate) | A0 = 1, A1 = 0 | rise | 199.90 | 186.76 | -6.57 | 170.62 | -14.65 |
-| tgmux2_1 | ss | A0_Slo | A0 (diffusion) | A1 = 0, S = 0 | fall | 235.91 | 240.63 | 2.00 | 258.12 | 9.41 |
-| tgmux2_1 | ss | A0_Slo | A0 (diffusion) | A1 = 0, S = 0 | rise | 332.43 | 339.21 | 2.04 | 316.82 | -4.69 |
-| tgmux2_1 | ss | A0_Slo | A0 (diffusion) | A1 = 1, S = 0 | fall | 235.89 | 240.63 | 2.01 | 258.12 | 9.42 |
-| tgmux2_1 | ss | A0_Slo | A0 (diffusion) | A1 = 1, S = 0 | rise | 332.47 | 339.21 | 2.03 | 316.82 | -4.71 |
-| tgmux2_1 | ss | A1_Shi | A1 (diffusion) | A0 = 0, S = 1 | fall | 232.28 | 233.32 | 0.45 | 251.34 | 8.21 |
-| tgmux2_1 | ss | A1_Shi | A1 (diffusion) | A0 = 0, S = 1 | rise | 337.05 | 345.41 | 2.48 | 323.29 | -4.08 |
-| tgmux2_1 | ss | A1_Shi | A1 (diffusion) | A0 = 1, S = 1 | fall | 232.26 | 233.32 | 0.45 | 251.34 | 8.21 |
-| tgmux2_1 | ss | A1_Shi | A1 (diffusion) | A0 = 1, S = 1 | rise | 337.05 | 345.41 | 2.48 | 323.29 | -4.08 |
-| tgmux2_1 | ss | S_A0lo_A1hi | S (gate) | A0 = 0, A1 = 1 | fall | 333.52 | 314.86 | -5.59 | 329.00 | -1.36 |
-| tgmux2_1 | ss | S_A0lo_A1hi | S (gate) | A0 = 0, A1 = 1 | rise | 411.76 | 370.01 | -10.14 | 353.86 | -14.06 |
-| tgmux2_1 | ss | S_A0hi_A1lo | S (gate) | A0 = 1, A1 = 0 | fall | 384.27 | 333.39 | -13.24 | 348.16 | -9.40 |
-| tgmux2_1 | ss | S_A0hi_A1lo | S (gate) | A0 = 1, A1 = 0 | rise | 305.07 | 276.79 | -9.27 | 260.18 | -14.72 |
+| tgmux2_1 | tt | A0_Slo | A0 (gate) | A1 = 0, S = 0 | fall | 197.98 | 201.47 | 1.76 | 200.67 | 1.36 |
+| tgmux2_1 | tt | A0_Slo | A0 (gate) | A1 = 0, S = 0 | rise | 183.27 | 183.30 | 0.02 | 173.06 | -5.57 |
+| tgmux2_1 | tt | A0_Slo | A0 (gate) | A1 = 1, S = 0 | fall | 197.97 | 201.47 | 1.77 | 200.67 | 1.37 |
+| tgmux2_1 | tt | A0_Slo | A0 (gate) | A1 = 1, S = 0 | rise | 183.28 | 183.30 | 0.01 | 173.06 | -5.58 |
+| tgmux2_1 | tt | A1_Shi | A1 (gate) | A0 = 0, S = 1 | fall | 201.61 | 207.78 | 3.06 | 207.02 | 2.68 |
+| tgmux2_1 | tt | A1_Shi | A1 (gate) | A0 = 0, S = 1 | rise | 183.23 | 182.24 | -0.54 | 171.62 | -6.33 |
+| tgmux2_1 | tt | A1_Shi | A1 (gate) | A0 = 1, S = 1 | fall | 201.61 | 207.78 | 3.06 | 207.02 | 2.68 |
+| tgmux2_1 | tt | A1_Shi | A1 (gate) | A0 = 1, S = 1 | rise | 183.25 | 182.24 | -0.55 | 171.62 | -6.34 |
+| tgmux2_1 | tt | S_A0lo_A1hi | S (gate) | A0 = 0, A1 = 1 | fall | 215.81 | 220.76 | 2.29 | 220.48 | 2.16 |
+| tgmux2_1 | tt | S_A0lo_A1hi | S (gate) | A0 = 0, A1 = 1 | rise | 190.46 | 190.68 | 0.12 | 174.24 | -8.51 |
+| tgmux2_1 | tt | S_A0hi_A1lo | S (gate) | A0 = 1, A1 = 0 | fall | 200.71 | 206.76 | 3.01 | 207.96 | 3.61 |
+| tgmux2_1 | tt | S_A0hi_A1lo | S (gate) | A0 = 1, A1 = 0 | rise | 232.63 | 238.18 | 2.38 | 220.11 | -5.38 |
+| tgmux2_1 | ss | A0_Slo | A0 (gate) | A1 = 0, S = 0 | fall | 334.02 | 336.58 | 0.77 | 345.80 | 3.53 |
+| tgmux2_1 | ss | A0_Slo | A0 (gate) | A1 = 0, S = 0 | rise | 290.17 | 288.57 | -0.55 | 277.66 | -4.31 |
+| tgmux2_1 | ss | A0_Slo | A0 (gate) | A1 = 1, S = 0 | fall | 334.00 | 336.58 | 0.77 | 345.80 | 3.53 |
+| tgmux2_1 | ss | A0_Slo | A0 (gate) | A1 = 1, S = 0 | rise | 290.20 | 288.57 | -0.56 | 277.66 | -4.32 |
+| tgmux2_1 | ss | A1_Shi | A1 (gate) | A0 = 0, S = 1 | fall | 339.30 | 345.60 | 1.86 | 355.05 | 4.64 |
+| tgmux2_1 | ss | A1_Shi | A1 (gate) | A0 = 0, S = 1 | rise | 290.00 | 286.38 | -1.25 | 275.11 | -5.13 |
+| tgmux2_1 | ss | A1_Shi | A1 (gate) | A0 = 1, S = 1 | fall | 339.29 | 345.60 | 1.86 | 355.05 | 4.65 |
+| tgmux2_1 | ss | A1_Shi | A1 (gate) | A0 = 1, S = 1 | rise | 290.03 | 286.38 | -1.26 | 275.11 | -5.14 |
+| tgmux2_1 | ss | S_A0lo_A1hi | S (gate) | A0 = 0, A1 = 1 | fall | 363.76 | 366.74 | 0.82 | 380.24 | 4.53 |
+| tgmux2_1 | ss | S_A0lo_A1hi | S (gate) | A0 = 0, A1 = 1 | rise | 295.06 | 293.21 | -0.63 | 276.12 | -6.42 |
+| tgmux2_1 | ss | S_A0hi_A1lo | S (gate) | A0 = 1, A1 = 0 | fall | 320.39 | 325.86 | 1.71 | 341.37 | 6.55 |
+| tgmux2_1 | ss | S_A0hi_A1lo | S (gate) | A0 = 1, A1 = 0 | rise | 383.14 | 388.28 | 1.34 | 369.18 | -3.64 |
 | ptxor2_1 | tt | A_Blo | A (diffusion) | B = 0 | fall | 203.55 | 224.62 | 10.36 | 224.89 | 10.48 |
 | ptxor2_1 | tt | A_Blo | A (diffusion) | B = 0 | rise | 197.59 | 236.03 | 19.46 | 212.94 | 7.77 |
 | ptxor2_1 | tt | A_Bhi | A (diffusion) | B = 1 | fall | 133.37 | 137.52 | 3.11 | 139.30 | 4.45 |
@@ -57,6 +57,14 @@ The edge is that of the cell's input. The study column uses the study Liberty fo
 | ptxor2_1 | ss | B_Alo | B (gate) | A = 0 | rise | 260.72 | 241.07 | -7.54 | 225.22 | -13.62 |
 | ptxor2_1 | ss | B_Ahi | B (gate) | A = 1 | fall | 356.51 | 362.99 | 1.82 | 376.79 | 5.69 |
 | ptxor2_1 | ss | B_Ahi | B (gate) | A = 1 | rise | 321.93 | 287.80 | -10.60 | 270.88 | -15.86 |
+| gdiand2_1 | tt | A_Bhi | A (gate) | B = 1 | fall | 158.20 | 161.07 | 1.82 | 160.75 | 1.61 |
+| gdiand2_1 | tt | A_Bhi | A (gate) | B = 1 | rise | 158.68 | 159.34 | 0.42 | 149.57 | -5.74 |
+| gdiand2_1 | tt | B_Ahi | B (gate) | A = 1 | fall | 142.60 | 146.96 | 3.06 | 146.85 | 2.98 |
+| gdiand2_1 | tt | B_Ahi | B (gate) | A = 1 | rise | 181.90 | 181.69 | -0.12 | 169.53 | -6.80 |
+| gdiand2_1 | ss | A_Bhi | A (gate) | B = 1 | fall | 254.15 | 255.58 | 0.56 | 265.12 | 4.32 |
+| gdiand2_1 | ss | A_Bhi | A (gate) | B = 1 | rise | 245.54 | 244.98 | -0.23 | 234.67 | -4.43 |
+| gdiand2_1 | ss | B_Ahi | B (gate) | A = 1 | fall | 232.01 | 234.90 | 1.25 | 246.52 | 6.25 |
+| gdiand2_1 | ss | B_Ahi | B (gate) | A = 1 | rise | 285.12 | 282.25 | -1.01 | 269.30 | -5.55 |
 | ptxnor2_1 | tt | A_Bhi | A (diffusion) | B = 1 | fall | 206.31 | 229.64 | 11.30 | 229.90 | 11.43 |
 | ptxnor2_1 | tt | A_Bhi | A (diffusion) | B = 1 | rise | 196.52 | 233.87 | 19.00 | 210.67 | 7.20 |
 | ptxnor2_1 | tt | A_Blo | A (diffusion) | B = 0 | fall | 137.28 | 143.55 | 4.57 | 145.30 | 5.84 |
@@ -76,13 +84,10 @@ The edge is that of the cell's input. The study column uses the study Liberty fo
 
 ## Rows that miss
 
-With the study Liberty, 4 of the 12 rows at tt and 6 of the 12 at ss miss their limit. The kit column is given for comparison and holds no limit.
+With the study Liberty, 3 of the 14 rows at tt and 4 of the 14 at ss miss their limit. The kit column is given for comparison and holds no limit.
 
 | cell | row | corner | worse (%) | limit (%) | worse, kit (%) |
 |---|---|---|---|---|---|
-| tgmux2_1 | S_A0hi_A1lo | tt | -10.50 | 10 | -14.65 |
-| tgmux2_1 | S_A0lo_A1hi | ss | -10.14 | 10 | -14.06 |
-| tgmux2_1 | S_A0hi_A1lo | ss | -13.24 | 10 | -14.72 |
 | ptxor2_1 | A_Blo | tt | 19.46 | 10 | 10.48 |
 | ptxor2_1 | A_Blo | ss | 18.05 | 10 | 14.47 |
 | ptxor2_1 | B_Ahi | ss | -10.60 | 10 | -15.86 |
@@ -97,14 +102,14 @@ Each cell's datasheet must state the weakest driver that its diffusion inputs we
 
 | cell | corner | switching input | row, edge | ngspice (ps) | STA, study (ps) | difference (%) |
 |---|---|---|---|---|---|---|
-| tgmux2_1 | tt | A1 (diffusion) | A1_Shi, rise | 211.36 | 222.43 | 5.24 |
-| tgmux2_1 | tt | S (gate) | S_A0hi_A1lo, fall | 237.83 | 212.86 | -10.50 |
-| tgmux2_1 | ss | A1 (diffusion) | A1_Shi, rise | 337.05 | 345.41 | 2.48 |
-| tgmux2_1 | ss | S (gate) | S_A0hi_A1lo, fall | 384.27 | 333.39 | -13.24 |
+| tgmux2_1 | tt | A1 (gate) | A1_Shi, fall | 201.61 | 207.78 | 3.06 |
+| tgmux2_1 | ss | A1 (gate) | A1_Shi, fall | 339.30 | 345.60 | 1.86 |
 | ptxor2_1 | tt | A (diffusion) | A_Blo, rise | 197.59 | 236.03 | 19.46 |
 | ptxor2_1 | tt | B (gate) | B_Ahi, rise | 199.54 | 182.00 | -8.79 |
 | ptxor2_1 | ss | A (diffusion) | A_Blo, rise | 301.52 | 355.95 | 18.05 |
 | ptxor2_1 | ss | B (gate) | B_Ahi, rise | 321.93 | 287.80 | -10.60 |
+| gdiand2_1 | tt | B (gate) | B_Ahi, fall | 142.60 | 146.96 | 3.06 |
+| gdiand2_1 | ss | B (gate) | B_Ahi, fall | 232.01 | 234.90 | 1.25 |
 | ptxnor2_1 | tt | A (diffusion) | A_Bhi, rise | 196.52 | 233.87 | 19.00 |
 | ptxnor2_1 | tt | B (gate) | B_Ahi, fall | 181.24 | 161.92 | -10.66 |
 | ptxnor2_1 | ss | A (diffusion) | A_Bhi, rise | 299.15 | 351.26 | 17.42 |
@@ -126,10 +131,10 @@ The candidate "buffered circuits at schematic level, doc/sizing/run.sh on 2026-1
 | ptxor2_1 | A_Bhi | tt | 6.17 | 2.33 | 10 | meets | -3.35 |
 | ptxor2_1 | B_Alo | tt | -4.96 | 2.86 | 10 | meets | -6.49 |
 | ptxor2_1 | B_Ahi | tt | -8.79 | 3.73 | 10 | meets | 4.17 |
-| tgmux2_1 | A0_Slo | tt | 5.13 | 2.14 | 10 | meets | -5.38 |
-| tgmux2_1 | A1_Shi | tt | 5.24 | 3.27 | 10 | meets | -6.41 |
-| tgmux2_1 | S_A0lo_A1hi | tt | -8.76 | 2.46 | 10 | meets | -7.76 |
-| tgmux2_1 | S_A0hi_A1lo | tt | -10.5 | 3.53 | 10 | meets | -4.51 |
+| tgmux2_1 | A0_Slo | tt | 1.77 | 2.14 | 10 | meets | -5.38 |
+| tgmux2_1 | A1_Shi | tt | 3.06 | 3.27 | 10 | meets | -6.41 |
+| tgmux2_1 | S_A0lo_A1hi | tt | 2.29 | 2.46 | 10 | meets | -7.76 |
+| tgmux2_1 | S_A0hi_A1lo | tt | 3.01 | 3.53 | 10 | meets | -4.51 |
 | ptxnor2_1 | A_Bhi | ss | 17.42 | 1.53 | 10 | meets | -4.86 |
 | ptxnor2_1 | A_Blo | ss | 2.26 | 1.44 | 10 | meets | 5.13 |
 | ptxnor2_1 | B_Ahi | ss | -13.81 | 1.12 | 10 | meets | -5.18 |
@@ -138,14 +143,14 @@ The candidate "buffered circuits at schematic level, doc/sizing/run.sh on 2026-1
 | ptxor2_1 | A_Bhi | ss | 2.72 | 1.35 | 10 | meets | 4.40 |
 | ptxor2_1 | B_Alo | ss | -7.54 | 1.08 | 10 | meets | -5.21 |
 | ptxor2_1 | B_Ahi | ss | -10.6 | 2.53 | 10 | meets | 6.94 |
-| tgmux2_1 | A0_Slo | ss | 2.04 | 0.86 | 10 | meets | -4.36 |
-| tgmux2_1 | A1_Shi | ss | 2.48 | 1.84 | 10 | meets | -5.44 |
-| tgmux2_1 | S_A0lo_A1hi | ss | -10.14 | 1.00 | 10 | meets | -6.09 |
-| tgmux2_1 | S_A0hi_A1lo | ss | -13.24 | 2.15 | 10 | meets | 7.53 |
+| tgmux2_1 | A0_Slo | ss | 0.77 | 0.86 | 10 | meets | -4.36 |
+| tgmux2_1 | A1_Shi | ss | 1.86 | 1.84 | 10 | meets | -5.44 |
+| tgmux2_1 | S_A0lo_A1hi | ss | 0.82 | 1.00 | 10 | meets | -6.09 |
+| tgmux2_1 | S_A0hi_A1lo | ss | 1.71 | 2.15 | 10 | meets | 7.53 |
 
 ## Runs
 
-Every figure on this page comes from one run of the study (b98eb45), which ran `tclsh block/study.tcl CELL --corner CORNER --out build/study/paths/CORNER/CELL` for each cell and corner (`make study`). signoff runs the same paths as its study benches, and its figures are not on this page. Nor is the second check of one path (`block/second_check.tcl`), which is run on its own. The runs read these Liberty files:
+Every figure on this page comes from one run of the study (aabaf81), which ran `tclsh block/study.tcl CELL --corner CORNER --out build/study/paths/CORNER/CELL` for each cell and corner (`make study`). signoff runs the same paths as its study benches, and its figures are not on this page. Nor is the second check of one path (`block/second_check.tcl`), which is run on its own. The runs read these Liberty files:
 
 | corner | study Liberty | kit's Liberty | our Liberty |
 |---|---|---|---|
@@ -156,9 +161,11 @@ Their CPU times were these, with one thread each:
 
 | cell | corner | ngspice (s) | OpenSTA, study (s) | OpenSTA, kit (s) |
 |---|---|---|---|---|
-| tgmux2_1 | tt | 12.90 | 0.11 | 0.94 |
-| tgmux2_1 | ss | 17.92 | 0.10 | 0.87 |
-| ptxor2_1 | tt | 11.65 | 0.09 | 0.80 |
-| ptxor2_1 | ss | 11.12 | 0.07 | 0.55 |
-| ptxnor2_1 | tt | 12.42 | 0.10 | 0.85 |
-| ptxnor2_1 | ss | 9.97 | 0.09 | 0.56 |
+| tgmux2_1 | tt | 22.47 | 0.12 | 0.98 |
+| tgmux2_1 | ss | 18.30 | 0.11 | 0.85 |
+| ptxor2_1 | tt | 17.80 | 0.10 | 0.88 |
+| ptxor2_1 | ss | 13.49 | 0.11 | 0.92 |
+| gdiand2_1 | tt | 11.27 | 0.11 | 0.91 |
+| gdiand2_1 | ss | 7.42 | 0.06 | 0.74 |
+| ptxnor2_1 | tt | 12.57 | 0.07 | 0.66 |
+| ptxnor2_1 | ss | 11.90 | 0.10 | 0.68 |

@@ -71,6 +71,39 @@ The buffered circuits are the only ones that meet 10 % on every row, and they do
 
 With the buffered circuits no input reaches a source or drain, so block/study.tcl, which picks its cells from `spice/`, would no longer take these cells.
 
+## Drawn tgmux2_1
+
+The buffered tgmux2_1 was drawn on 2026-12-21 and replaced the old circuit. Each device row is one strip (SB, S, VGND, A0, A0B, the pass pair, M, A1B, A1, VGND, M, X), but the pass gates take S and SB in opposite order in the two rows, so SB crosses in poly round a riser in the M column, and the S, A1 and M poly contacts share the band between the wider output devices. That takes the cell to 8 sites, as before, against 7 by the bound. The output PMOS is 0.98 um wide instead of 1.0 um, to keep its diffusion 0.235 um from the A1 poly contact. It passes every drawn check, the QA kit, `make access`, its swing rows, logic and arcs, and the routed block, in the `make` of the working tree on 2026-12-21 that was then committed as aabaf81.
+
+The study rows below come from the extracted cells, with the old circuit from `make study` at b98eb45 and the new from `make study` at aabaf81. The delays are the slowest edge of each row's paths, from the first driver's input to the cell's output.
+
+| row | old worse (%) tt / ss | new worse (%) tt / ss | old path (ps) tt / ss | new path (ps) tt / ss |
+|---|---|---|---|---|
+| A0_Slo | +5.13 / +2.04 | +1.77 / +0.77 | 208.16 / 332.47 | 197.98 / 334.02 |
+| A1_Shi | +5.24 / +2.48 | +3.06 / +1.86 | 211.36 / 337.05 | 201.61 / 339.30 |
+| S_A0lo_A1hi | -8.76 / -10.14 | +2.29 / +0.82 | 257.96 / 411.76 | 215.81 / 363.76 |
+| S_A0hi_A1lo | -10.50 / -13.24 | +3.01 / +1.71 | 237.83 / 384.27 | 232.63 / 383.14 |
+
+In Liberty, measured with ideal sources, the new cell looks slower on X falling, because the old table let the ideal source drive the pass node directly. At 0.0531 ns and 3.51 fF at tt (the point of the Verilog `specify` delays) the cell rise and fall delays moved as follows.
+
+| arc | old rise / fall (ns) | new rise / fall (ns) |
+|---|---|---|
+| A0 to X when !S | 0.1395 / 0.1249 | 0.1467 / 0.1948 |
+| A1 to X when S | 0.1440 / 0.1211 | 0.1444 / 0.2001 |
+| S to X when !A0&A1 | 0.1775 / 0.1837 | 0.1293 / 0.1999 |
+| S to X when A0&!A1 | 0.1946 / 0.1253 | 0.1879 / 0.1762 |
+
+The pin capacitances at tt went from 5.37 to 1.82 fF on A0, from 5.40 to 1.94 fF on A1 and from 3.63 to 4.06 fF on S (the kit's mux2_1 has 1.56 fF on A0). The area stays 10.0096 um2. The energy of a rise and a fall together at the same point, from the characterisation page before and after, is as follows.
+
+| arc | old supplies / all sources (fJ) | new supplies / all sources (fJ) |
+|---|---|---|
+| A0 to X when !S | 19.38 / 27.08 | 26.74 / 27.41 |
+| A1 to X when S | 19.49 / 27.02 | 26.95 / 27.92 |
+| S to X when !A0&A1 | 29.63 / 47.63 | 28.97 / 31.58 |
+| S to X when A0&!A1 | 27.11 / 42.33 | 34.70 / 35.32 |
+
+The mean leakage at tt went from 8.33 to 9.51 pW. In the routed block the worst setup slack at ss, through the carry chain of four tgmux2_1, went from 0.931 to 0.897 ns.
+
 ## Drawing the buffered XOR
 
 A layout of the buffered ptxor2_1 in 7 sites was tried on 2026-12-21 and does not fit. With twelve devices each row is one strip only in the order BB, B, rail, A, AB, pass, M, pass, AA, AB, rail, M, X (ptxnor2_1 the same with B and BB exchanged), and the n and p rows need B and BB in opposite order at the pass pair. In the drawn 10-device cell a select reaches its pass gate in poly past a contact column, but here unbroken A and AA gates stand on either side of the pass pair, so one of B and BB must drop to li through poly contacts between the two pass gates. Stacking two contacts with a poly line between them in the 1.41 um between the n and p pass devices needs 1.435 um, from the contact's spacing to n and p diffusion (licon.14, and licon.9 with psdm.5a), and Magic's DRC on scratch cells showed each shortfall. Spreading the crossing sideways was DRC clean only with 0.90 um from the A gate to the first pass gate and 0.48 um between the pass gates, 0.54 um more than the row bound, while 7 sites leave 0.18 um over the bound and the AA inverter's wider diffusion takes 0.055 um of that. Eight sites would leave about 0.045 um for the A and B contacts and the AB and M routing, and would miss the area goal of 7 sites in any case. No layout of the buffered XOR or XNOR was therefore drawn, and both cells keep their current circuits and their open rows.
