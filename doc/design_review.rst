@@ -17,7 +17,7 @@ view that signoff compares, the Liberty, the Verilog and the swing benches inclu
 ``make test`` runs ``make`` itself. ``make`` also places and routes the block in ``block/``
 with OpenROAD-flow-scripts, and signoff's routed check passes it (DRC in Magic and the kit's
 KLayout deck, and LVS). signoff also runs the diffusion-input study, whose spec rows hold
-OpenSTA to 10 % of ngspice on paths driven, held and loaded by kit cells, and six of them miss.
+OpenSTA to 10 % of ngspice on paths driven, held and loaded by kit cells, and four of them miss.
 The fault matrix, the kit survey with the exact wells, lef and grid rules, the kit comparison,
 the datasheets and the other six cells are not built yet.
 
@@ -261,9 +261,10 @@ S3 would have failed the arcs check, and the rows below give the rules that repl
      - The characteriser drives every input with an ideal source, and signoff's arcs check
        passes every delay, slew and capacitance item of the four drawn cells at tt and ss in
        each CI run. The diffusion-input study (``block/paths.tcl``, ``block/study.tcl``) runs
-       inside signoff with a spec row for each arc of every drawn cell at tt and ss. Six rows of
-       tgmux2_1, ptxor2_1 and ptxnor2_1 miss 10 % (``doc/diffusion_inputs.md``).
-     - The six ``ufpac:spec:*_sta`` rows, ``release:view:datasheets``
+       inside signoff with a spec row for each arc of every drawn cell at tt and ss. tgmux2_1
+       now buffers A0 and A1 inside the cell and passes every row. Four rows of ptxor2_1 and
+       ptxnor2_1 miss 10 % (``doc/diffusion_inputs.md``).
+     - The four ``ufpac:spec:*_sta`` rows, ``release:view:datasheets``
    * - S3. Energy from the supplies misses what a pass cell draws through its held inputs. The
        case holds. In tgmux2_1 at tt with A0 = 0 and A1 = 1 held, one select cycle takes
        32.9 fJ from VPWR and 8.5 fJ from A1's source, 21 % of the total, and the pass node
@@ -488,12 +489,13 @@ was corrected.
        inside its area goal (a held diffusion input buffered inside the cell, or another
        circuit), or keeps its row open with the figure.
      - The study's spec rows at tt and ss, with the kit's inv_1 and buf_1 characterised by our
-       characteriser (``make study-drivers``). STA is 10.1 to 13.8 % optimistic on tgmux2_1's
-       S and the XOR cells' B with a diffusion input held, and 17.4 to 19.5 % pessimistic when
-       the XOR cells' A switches. gdiand2_1, with gate inputs only, comes within 3.1 %. Buffered
-       diffusion inputs bring every row within 4 % at schematic level, but the buffered XOR and
-       XNOR do not fit 7 sites (``doc/sizing/README.md``).
-     - The six ``ufpac:spec:*_sta`` rows
+       characteriser (``make study-drivers``). With the first circuits STA was 8.8 to 13.8 %
+       optimistic on tgmux2_1's S and the XOR cells' B with a diffusion input held, and 17.4 to
+       19.5 % pessimistic when the XOR cells' A switched. Buffered diffusion inputs brought every
+       row within 4 % at schematic level. tgmux2_1 was redrawn that way on its 8 sites and now
+       comes within 3.1 %, as does gdiand2_1, whose inputs drive gates alone. The buffered XOR
+       and XNOR do not fit 7 sites (``doc/sizing/README.md``), so their four rows stay open.
+     - The four ``ufpac:spec:*_sta`` rows
    * - U1. The CI budget left out most of the survey and the kit characterisation. abut used
        32.8 s of CPU on the kit's mux2_1 and 67.4 s on xor2_1 and and2_1 together, so abut over
        the survey's 40 cells would cost about 22.5 core-minutes against 5 for the whole survey.
