@@ -1,6 +1,6 @@
 # A second look at one path of the pass-input study. ngspice runs the path again from a deck of
 # its own, with another integration method and a coarser time step, and the path's STA stages are
-# worked by hand from the Liberty tables. Each figure must agree with the study's within 2 %.
+# worked out from the Liberty tables by interpolation. Each figure must agree with the study's within 2 %.
 # Usage: tclsh block/second_check.tcl FOLDER, the folder of one cell's study run at one corner.
 
 set checks_root [file dirname [file dirname [file normalize [info script]]]]
@@ -304,7 +304,7 @@ proc ufpac::checks::arc_edge {group edge} {
     return [expr {$sense eq "positive_unate" ? $edge : ($edge eq "rise" ? "fall" : "rise")}]
 }
 
-# One stage worked by hand: the output edge, delay and output slew of an arc at an input edge,
+# One stage worked out from its table: the output edge, delay and output slew of an arc at an input edge,
 # slew and load.
 proc ufpac::checks::hand_stage {text cell output related when edge slew load} {
     set group [timing_group $text $cell $output $related $when]
@@ -555,7 +555,7 @@ proc ufpac::checks::run {root folder} {
             [expr {[dict get $report arrival] * 1e3}] [dict get $line sta_ps]]
     }
 
-    # STA by hand: the driver at the bench's ramp into our cell's pin, then our cell into the load
+    # STA from the tables: the driver at the bench's ramp into our cell's pin, then our cell into the load
     set inverter sky130_fd_sc_hd__inv_1
     set ramp_slew [expr {$transition * 1e9}]
     set pin_load [pin_capacitance $ours $cell $input $edge]

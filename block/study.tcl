@@ -1,5 +1,5 @@
 # Holds OpenSTA to ngspice on the pass-input paths of one cell at one corner. Inside signoff it
-# is a command bench, tclsh block/study.tcl CELL; by hand it takes --corner and --out and reads the
+# is a command bench, tclsh block/study.tcl CELL; run on its own it takes --corner and --out and reads the
 # kit's model library itself. It runs one ngspice session and two OpenSTA sessions, one with the
 # study's Liberty for the kit cells and one with the kit's own, writes results.txt in its folder
 # and prints one figure a line.

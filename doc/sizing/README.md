@@ -20,7 +20,7 @@ The pass devices are at the minimum width of 0.42 um already, so the light circu
 
 The runs were made on 2026-12-21 by `bash doc/sizing/run.sh`, which makes one copy of the repository for each label under `build/study/candidates/tree/LABEL`, with the kit inv_1's extracted netlist and the study Liberty copied in and the label's schematics in the copy's `build/extracted`. In each copy it characterises the three cells at tt and ss with `char/char.tcl`, writes the copy's `liberty/` with `char/liberty.tcl`, and runs `block/study.tcl` for each cell and corner into `build/study/candidates/LABEL/CORNER/CELL`. Two runs go at a time, and each ngspice session takes one thread.
 
-When run by hand, block/study.tcl reads the cell's netlist from `build/extracted/CELL.spice`, so the copies needed no change to it. It takes the roles of the inputs, and whether the cell has a path at all, from `spice/CELL.spice`, which the copies keep as the current circuits. Every candidate therefore runs the same paths as the current circuit, and the role column names the current circuit's roles.
+When run on its own, block/study.tcl reads the cell's netlist from `build/extracted/CELL.spice`, so the copies needed no change to it. It takes the roles of the inputs, and whether the cell has a path at all, from `spice/CELL.spice`, which the copies keep as the current circuits. Every candidate therefore runs the same paths as the current circuit, and the role column names the current circuit's roles.
 
 A fourth label, extracted, takes the drawn cells' extracted netlists with the committed Liberty and runs the study only. The paths and rows of its six results agree with the recorded `build/study/paths/CORNER/CELL/results.txt` line for line, so a copy gives what the repository gives.
 
