@@ -2,7 +2,7 @@
 
 ufpac is a small pass-transistor standard-cell library for SKY130 (sky130A) and a QA kit for such cells, written in Tcl for Magic 8.3. The cells sit on the sky130_fd_sc_hd unithd site, so they abut the kit's own cells in any hd row. Each cell is drawn by a Magic Tcl script on a shared row template (`cells/template.tcl`), and its ports, pass nodes and kit counterpart are listed once in `cells/library.tcl`. The schematics in `spice/` are hand-written CDL and are never derived from the layout.
 
-Transmission gates and pass devices give the muxes and XORs fewer devices than their static CMOS counterparts, and every output is restored by an inverter. The four central cells are drawn.
+Transmission gates and pass devices carry the logic, and every output is restored by an inverter. tgmux2_1 passes inverted copies of A0 and A1 that it makes itself, so each of its inputs drives gates alone, while the A input of ptxor2_1 and ptxnor2_1 still reaches a pass device's source or drain (see the diffusion-input study below). The four central cells are drawn.
 
 | cell | function | width (sites) | kit counterpart (sites) |
 |---|---|---|---|
