@@ -20,11 +20,11 @@ Both commands run from the repository's root on a machine with the tools below.
     make          # build every view from source and run signoff
     make test     # the tests that CI runs: the unit tests, then make itself, then the QA kit, make access and the swing hand check
 
-`make` builds the layouts into `lib/`, their LEF into `build/lef/` and their GDS into `build/gds/`, extracts them with `signoff extract`, characterises them at tt and ss, writes the Liberty, the Verilog and the energy page into `build/`, generates the swing benches into `build/benches/`, places and routes the block in `block/` with OpenROAD-flow-scripts, and then runs `signoff run signoff/ufpac.toml`. Its last line is signoff's verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` a fresh clone's `make` ends in SIGNOFF OPEN with exit status 0, and anything that fails outside that list ends it in SIGNOFF FAIL. On 2026-12-20 a clean clone of 4fbd3f4 with an empty HOME took 4 min 11 s for `make` on 6 cores and 13 min 9 s for `.ci/run` pinned to 2 cores, of which characterisation took 417 s of wall time and 817 s of CPU.
+`make` builds the layouts into `lib/`, their LEF into `build/lef/` and their GDS into `build/gds/`, extracts them with `signoff extract`, characterises them at tt and ss, writes the Liberty, the Verilog and the energy page into `build/`, generates the swing benches into `build/benches/`, places and routes the block in `block/` with OpenROAD-flow-scripts, and then runs `signoff run signoff/ufpac.toml`. Its last line is signoff's verdict. Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` a fresh clone's `make` ends in SIGNOFF OPEN with exit status 0, and anything that fails outside that list ends it in SIGNOFF FAIL. On 2026-12-21 a clean clone of 87bf30e with an empty HOME took 1018 s (17 min) for `make test` inside `.ci/run` pinned to 2 cores, of which characterisation took 422 s of wall time and 838 s of CPU, the study's drivers 33 s and 59 s, the block 101 s and 101 s, and `signoff run` 98 s and 179 s.
 
 `make` never writes the committed views. signoff's `[[rebuilt]]` items compare each committed LEF, Liberty, Verilog model and swing bench with the one just built, so a script changed without its views fails signoff. After a change, `make views` copies the last build into `lef/`, `liberty/`, `verilog/`, `benches/`, `signoff/swing.toml` and `doc/characterisation.md`, and `git diff` shows what moved.
 
-`make test` runs the tcltest suites in `tests/` (plain tclsh, and Magic for the layout suite) with a line for each suite, then `make`, then every command of the QA kit over the drawn cells, `make access` and `make hand`. It fails when any of these fails. Each stage prints its wall and CPU time (`stage characterisation: wall 417.161 s, cpu 786.161 s user + 30.955 s system` in that 2-core run), and long stages print a line for each cell as it finishes.
+`make test` runs the tcltest suites in `tests/` (plain tclsh, and Magic for the layout suite) with a line for each suite, then `make`, then every command of the QA kit over the drawn cells, `make access`, `make hand` and `make study-check`. It fails when any of these fails. Each stage prints its wall and CPU time (`stage characterisation: wall 421.540 s, cpu 804.807 s user + 33.287 s system` in that 2-core run), and long stages print a line for each cell as it finishes.
 
 Two variables narrow or widen a run:
 
@@ -65,21 +65,21 @@ Every pass node of the four drawn cells is driven through a complementary pair, 
 
     make block    # build/block/report.rpt, from the committed lef/ and liberty/ and build/gds/ (make gds)
 
-`make block` first checks the netlist (`block/check_netlist.tcl`). Every drawn cell must appear at least four times, every cell must be a drawn cell or a kit cell with a MACRO in the kit's LEF, and every input of our cells must be driven, and every output loaded, by another cell. OpenROAD-flow-scripts then runs from synthesis to `6_final.odb` and `6_final.gds` on one thread, with the work, log, object, report and result folders under `build/block/`, printing a line as each step ends. `block/config.mk` skips synthesis (the netlist is final) and runs `block/keep.tcl` before the floorplan and after clock tree synthesis. That script connects the supplies and marks every instance and every signal net but the clock dont_touch, because the flow's resizer would otherwise remove our buf_1 instances, swap cells and buffer nets. The flow adds taps, the clock tree (three clkbuf_4 and one clkinv_2 as a dummy load) and fill. `block/simulate.tcl` runs the routed netlist `6_final.v` with our Verilog models and the kit's in Icarus Verilog over all 1024 input vectors against the subtractor's function (`block/testbench.v`), and `block/timing.tcl` times it in OpenROAD's OpenSTA at tt and ss, with the kit's Liberty and ours and the parasitics the flow extracted. `block/report.tcl` writes `build/block/report.rpt` and ends with `PASS block`, `FAIL block` or `ERROR block`. It fails a negative setup or hold slack, a detailed-routing violation, a simulation mismatch, or a drawn cell with fewer than four instances, and gives ERROR when an input, a section or a count is missing or a line does not parse.
+`make block` first checks the netlist (`block/check_netlist.tcl`). Every drawn cell must appear at least four times, every cell must be a drawn cell or a kit cell with a MACRO in the kit's LEF, and every input of our cells must be driven, and every output loaded, by another cell. OpenROAD-flow-scripts then runs from synthesis to `6_final.odb` and `6_final.gds` on one thread, with the work, log, object, report and result folders under `build/block/`, printing a line as each step ends. `block/config.mk` skips synthesis (the netlist is final) and runs `block/keep.tcl` before the floorplan and after clock tree synthesis. That script connects the supplies and marks every instance and every signal net but the clock dont_touch, because the flow's resizer would otherwise remove our buf_1 instances, swap cells and buffer nets. The flow adds taps, the clock tree (three clkbuf_4, and one small buffer or inverter that clock tree synthesis hangs on a branch as a dummy load) and fill. `block/simulate.tcl` runs the routed netlist `6_final.v` with our Verilog models and the kit's in Icarus Verilog over all 1024 input vectors against the subtractor's function (`block/testbench.v`), and `block/timing.tcl` times it in OpenROAD's OpenSTA at tt and ss, with the kit's Liberty and ours and the parasitics the flow extracted. `block/report.tcl` writes `build/block/report.rpt` and ends with `PASS block`, `FAIL block` or `ERROR block`. It fails a negative setup or hold slack, a detailed-routing violation, a simulation mismatch, or a drawn cell with fewer than four instances, and gives ERROR when an input, a section or a count is missing or a line does not parse.
 
-A clean clone of 098a29d run through `.ci/run` on 2 cores on 2026-12-21 gave:
+A clean clone of 87bf30e run through `.ci/run` on 2 cores on 2026-12-21 gave:
 
 | figure | value |
 |---|---|
 | instances of our cells | 4 each of tgmux2_1, ptxor2_1, gdiand2_1 and ptxnor2_1 |
-| instances of kit cells | 15 dfxtp_1, 5 buf_1, 4 inv_1, 4 nand2_1, 3 clkbuf_4, 1 clkinv_2, 14 tapvpwrvgnd_1, 112 fill |
+| instances of kit cells | 15 dfxtp_1, 5 buf_1, 4 inv_1, 4 nand2_1, 3 clkbuf_4, 1 clkbuf_1, 14 tapvpwrvgnd_1, 112 fill |
 | core area | 1111.07 um2 (die 1353.50 um2) |
-| utilisation | 46.06 % without taps, 47.64 % with them |
+| utilisation | 45.95 % without taps, 47.52 % with them |
 | detailed routing violations | 0 |
 | function | 1024 vectors, no mismatch |
-| worst setup slack | 2.282 ns at tt, 0.931 ns at ss (ry3/D, through the carry chain) |
-| worst hold slack | 0.545 ns at tt, 0.391 ns at ss |
-| time | 97 s of wall time and 97.5 s of CPU for the whole `make block` stage |
+| worst setup slack | 2.288 ns at tt, 0.897 ns at ss (ry3/D, through the carry chain) |
+| worst hold slack | 0.522 ns at tt, 0.407 ns at ss |
+| time | 101 s of wall time and 101 s of CPU for the whole `make block` stage |
 
 signoff's routed check takes `build/block/6_final.odb` and `build/block/6_final.gds` (`[routed]` in `signoff/ufpac.toml`). It finds each of our cells in the block as it is now drawn, runs Magic's DRC and the kit's KLayout deck on the GDS, and matches the GDS against the netlist in LVS. It does not judge the block's timing, which `make block` does.
 
