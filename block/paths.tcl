@@ -6,6 +6,7 @@
 set study_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $study_root cells library.tcl]
 source [file join $study_root cells subckt.tcl]
+source [file join $study_root char run.tcl]
 source [file join $study_root char facts.tcl]
 source [file join $study_root char arcs.tcl]
 
@@ -283,15 +284,6 @@ proc ufpac::study::wire {subckt ports connections} {
         }
         dict get $connections $port
     }]
-}
-
-# The ports of a subcircuit in a netlist, which must be there.
-proc ufpac::study::netlist_ports {path subckt} {
-    set ports [ufpac::subckt_ports $path $subckt]
-    if {$ports eq ""} {
-        error "no .subckt $subckt in $path"
-    }
-    return $ports
 }
 
 # The ngspice and Verilog names of one path's nets.

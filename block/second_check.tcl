@@ -20,7 +20,6 @@ namespace eval ufpac::checks {
     variable stop 2.5e-9
     variable max_step 5e-12
     variable columns {path input role when held edge ngspice_ps sta_ps kit_sta_ps difference_pct kit_difference_pct}
-    variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
 }
 
 # study results
@@ -463,22 +462,6 @@ proc ufpac::checks::stage {report pin} {
 
 # check
 
-proc ufpac::checks::run_tool {folder command log} {
-    set status [catch {exec bash -c {cd "$1" && $2 >"$3" 2>&1} bash $folder $command $log} message]
-    set path [file join $folder $log]
-    set text [expr {[file readable $path] ? [ufpac::study::read_text $path] : ""}]
-    if {$status} {
-        error "$command failed in $folder ($message)"
-    }
-    return $text
-}
-
-proc ufpac::checks::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # A signed difference in %, without a negative zero.
 proc ufpac::checks::signed {difference} {
     set text [format %+.2f $difference]
@@ -499,7 +482,6 @@ proc ufpac::checks::run {root folder} {
     variable limit
     variable max_step
     variable transition
-    variable spiceinit
 
     set results [read_results [file join $folder results.txt]]
     set cell [dict get $results cell]
@@ -533,12 +515,11 @@ proc ufpac::checks::run {root folder} {
     }
     set job [dict create cell $cell output $output corner [dict get $results corner] vdd [dict get $results vdd] \
         temp [dict get $results temp] models $models cell_netlist $cell_netlist inverter_netlist $inverter_netlist \
-        cell_ports [ufpac::study::netlist_ports $cell_netlist $cell] \
-        inverter_ports [ufpac::study::netlist_ports $inverter_netlist sky130_fd_sc_hd__inv_1] \
+        cell_ports [ufpac::char::netlist_ports $cell_netlist $cell] \
+        inverter_ports [ufpac::char::netlist_ports $inverter_netlist sky130_fd_sc_hd__inv_1] \
         input $input held $held edge $edge out_edge $out_edge method $method]
-    write_file [file join $scratch .spiceinit] $spiceinit\n
-    write_file [file join $scratch second.sp] [deck_text $job]
-    set delay [expr {[spice_delay [run_tool $scratch "ngspice -b second.sp" ngspice.log]] * 1e12}]
+    ufpac::char::write_file [file join $scratch second.sp] [deck_text $job]
+    set delay [expr {[spice_delay [lindex [ufpac::char::run_deck $scratch second.sp] 0]] * 1e12}]
     lassign [within $delay [dict get $line ngspice_ps] $limit] difference passed
     incr failed [expr {!$passed}]
     puts [format "ngspice: study %.2f ps (%s, %.6g ps maximum step), second deck %.2f ps (%s, %.6g ps maximum step), %s %%, %s" \
@@ -548,8 +529,8 @@ proc ufpac::checks::run {root folder} {
     # OpenSTA in the study's setup
     set ramp_edge [expr {$edge eq "rise" ? "fall" : "rise"}]
     set liberties [list [resolve $root [dict get $results liberty study]] [resolve $root [dict get $results liberty ours]]]
-    write_file [file join $scratch sta.tcl] [sta_text $liberties [file join [file normalize $folder] paths.v] $cell $number $held $ramp_edge]
-    set report [report_stages [run_tool $scratch "sta -no_init -no_splash -exit -threads 1 sta.tcl" sta.log]]
+    ufpac::char::write_file [file join $scratch sta.tcl] [sta_text $liberties [file join [file normalize $folder] paths.v] $cell $number $held $ramp_edge]
+    set report [report_stages [lindex [ufpac::char::timed_run $scratch "sta -no_init -no_splash -exit -threads 1 sta.tcl" sta.log] 0]]
     if {abs([dict get $report arrival] * 1e3 - [dict get $line sta_ps]) > 0.011} {
         error [format "OpenSTA gives %.3f ps for the path, the study %.2f ps: not the study's setup" \
             [expr {[dict get $report arrival] * 1e3}] [dict get $line sta_ps]]

@@ -8,7 +8,6 @@ source [file join [file dirname [file normalize [info script]]] paths.tcl]
 
 namespace eval ufpac::study {
     variable kit_folder {sky130A libs.ref sky130_fd_sc_hd lib}
-    variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
 }
 
 proc ufpac::study::environment {name} {
@@ -16,12 +15,6 @@ proc ufpac::study::environment {name} {
         error "$name is not set"
     }
     return $::env($name)
-}
-
-proc ufpac::study::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 # A path as written in the results, relative to the root or to the kit.
@@ -33,24 +26,6 @@ proc ufpac::study::shown {root path} {
         }
     }
     return $path
-}
-
-# Runs a command in folder with its console in log, and returns the console and its CPU seconds,
-# user and system.
-proc ufpac::study::timed_run {folder command log} {
-    set script {cd "$1" && TIMEFORMAT='%U %S' && { time $2 >"$3" 2>&1 ; } 2>"$3.cpu"}
-    set status [catch {exec bash -c $script bash $folder $command $log} message]
-    set path [file join $folder $log]
-    set text [expr {[file readable $path] ? [read_text $path] : ""}]
-    if {$status} {
-        set lines [split [string trimright $text \n] \n]
-        error "$command failed in $folder ($message); its last lines:\n[join [lrange $lines end-9 end] \n]"
-    }
-    set times [regexp -all -inline {\S+} [read_text $path.cpu]]
-    if {[llength $times] != 2 || ![string is double -strict [lindex $times 0]] || ![string is double -strict [lindex $times 1]]} {
-        error "no CPU time for $command in $folder"
-    }
-    return [list $text [expr {[lindex $times 0] + [lindex $times 1]}]]
 }
 
 # OpenROAD's own link_design wants a technology LEF, so the study takes OpenSTA alone.
@@ -151,7 +126,7 @@ proc ufpac::study::prepare {root options} {
     set inverter_netlist [file join $root build extracted $inverter.spice]
     set job [dict create cell $cell corner [dict get $corner name] vdd [dict get $corner vdd] \
         temp [dict get $corner temp] header $header cell_netlist $netlist inverter_netlist $inverter_netlist \
-        cell_ports [netlist_ports $netlist $cell] inverter_ports [netlist_ports $inverter_netlist $inverter] \
+        cell_ports [ufpac::char::netlist_ports $netlist $cell] inverter_ports [ufpac::char::netlist_ports $inverter_netlist $inverter] \
         inputs $inputs output $output]
     set paths [plan_paths $inputs $output [dict get $info logic $output] $arcs $diffusion]
     return [dict create job $job paths $paths folder $folder files $files]
@@ -185,8 +160,6 @@ proc ufpac::study::results_text {root run compared seconds} {
 }
 
 proc ufpac::study::run {root options} {
-    variable spiceinit
-
     set run [prepare $root $options]
     set job [dict get $run job]
     set paths [dict get $run paths]
@@ -196,26 +169,24 @@ proc ufpac::study::run {root options} {
         file delete [file join $folder $name]
     }
 
-    # ngspice reads .spiceinit from the folder it runs in; these are the characteriser's settings
-    write_file [file join $folder .spiceinit] $spiceinit\n
-    write_file [file join $folder deck.sp] [deck_text $job $paths]
-    lassign [timed_run $folder "stdbuf -oL ngspice -b deck.sp" ngspice.log] log spice_seconds
+    ufpac::char::write_file [file join $folder deck.sp] [deck_text $job $paths]
+    lassign [ufpac::char::run_deck $folder] log spice_seconds
     set spice [spice_delays $log $paths]
 
-    write_file [file join $folder paths.v] [verilog_text $job $paths]
+    ufpac::char::write_file [file join $folder paths.v] [verilog_text $job $paths]
     set files [dict get $run files]
     set seconds [dict create spice $spice_seconds]
     set delays {}
     foreach name {study kit} {
         set liberties [list [dict get $files $name] [dict get $files ours]]
-        write_file [file join $folder $name.tcl] [sta_text $job $paths [file join $folder paths.v] $liberties]
-        lassign [timed_run $folder "[sta_command] $name.tcl" $name.log] log sta_seconds
+        ufpac::char::write_file [file join $folder $name.tcl] [sta_text $job $paths [file join $folder paths.v] $liberties]
+        lassign [ufpac::char::timed_run $folder "[sta_command] $name.tcl" $name.log] log sta_seconds
         dict set seconds $name $sta_seconds
         dict set delays $name [sta_delays $log $paths]
     }
 
     set compared [compare $paths $spice [dict get $delays study] [dict get $delays kit]]
-    write_file [file join $folder results.txt] [results_text $root $run $compared $seconds]
+    ufpac::char::write_file [file join $folder results.txt] [results_text $root $run $compared $seconds]
     puts [join [figure_lines [dict get $compared rows]] \n]
     puts [format "study %s %s: %d paths, ngspice CPU %.2f s, OpenSTA CPU %.2f s, results in %s" \
         [dict get $job cell] [dict get $job corner] [llength $paths] $spice_seconds \

@@ -359,7 +359,7 @@ proc ufpac::doc::write {root options} {
     }
     set text [page_text $root [dict get $options folder] [dict get $options run] $tree $cells $others $limits $candidates]
     file mkdir [file dirname [dict get $options page]]
-    ufpac::checks::write_file [dict get $options page] $text
+    ufpac::char::write_file [dict get $options page] $text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

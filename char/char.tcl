@@ -7,7 +7,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] cells library.tcl]
 source [file join [file dirname $here] cells subckt.tcl]
-foreach part {facts arcs deck results} {
+foreach part {run facts arcs deck results} {
     source [file join $here $part.tcl]
 }
 
@@ -102,34 +102,6 @@ proc ufpac::char::plan {root cell corner_name {to ""}} {
         inputs $inputs output $output supplies $supplies arcs $arcs gdi_gate $gate pass_node $pass \
         index_1 [dict get $kit index_1] index_2 [dict get $kit index_2] thresholds $header \
         folder [file join $to $corner_name $cell] result [file join $to $corner_name $cell.tcl]]
-}
-
-# Runs the deck in its folder and returns the log and ngspice's CPU seconds, user and system.
-proc ufpac::char::run_deck {folder} {
-    # ngspice reads .spiceinit from the folder it runs in; these are the settings of signoff's
-    # own runs, so that both read the netlist alike
-    set spiceinit [open [file join $folder .spiceinit] w]
-    puts $spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $spiceinit
-    set script {cd "$1" && TIMEFORMAT='%U %S' && { time stdbuf -oL ngspice -b deck.sp >ngspice.log 2>&1 ; } 2>cpu.txt}
-    set status [catch {exec bash -c $script bash $folder} message options]
-    set log [file join $folder ngspice.log]
-    set text [expr {[file readable $log] ? [read_text $log] : ""}]
-    if {$status} {
-        set lines [split [string trimright $text \n] \n]
-        error "ngspice failed on [file join $folder deck.sp] ($message); its last lines:\n[join [lrange $lines end-9 end] \n]"
-    }
-    set times [regexp -all -inline {\S+} [read_text [file join $folder cpu.txt]]]
-    if {[llength $times] != 2 || ![string is double -strict [lindex $times 0]] || ![string is double -strict [lindex $times 1]]} {
-        error "no CPU time for [file join $folder deck.sp]"
-    }
-    return [list $text [expr {[lindex $times 0] + [lindex $times 1]}]]
-}
-
-proc ufpac::char::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
 }
 
 proc ufpac::char::summary {job results cpu_seconds} {

@@ -38,18 +38,18 @@ proc log_lines {paths {transitions {}}} {
 # wiring by port name
 
 test study-wire-reordered {an instance follows its .subckt line's order, not the kit's} -body {
-    set ports [ufpac::study::netlist_ports [file join $cases inv_reordered.spice] sky130_fd_sc_hd__inv_1]
+    set ports [ufpac::char::netlist_ports [file join $cases inv_reordered.spice] sky130_fd_sc_hd__inv_1]
     ufpac::study::wire inv $ports {A in Y out VGND vgnd VNB vgnd VPB vpwr VPWR vpwr}
 } -result {out vpwr vpwr in vgnd vgnd}
 
 test study-deck-reordered {the deck wires driver, holder (input at VPWR for B low) and load by name} -body {
-    set ports [ufpac::study::netlist_ports [file join $cases inv_reordered.spice] sky130_fd_sc_hd__inv_1]
+    set ports [ufpac::char::netlist_ports [file join $cases inv_reordered.spice] sky130_fd_sc_hd__inv_1]
     set deck [ufpac::study::deck_text [job $ports] $xor_paths]
     regexp -all -inline -line {^x[dhl]1\S* .*$} $deck
 } -result {{xd1 n1_A vpwr vpwr r1 vgnd vgnd sky130_fd_sc_hd__inv_1} {xh1_b n1_B vpwr vpwr vpwr vgnd vgnd sky130_fd_sc_hd__inv_1} {xl1 y1 vpwr vpwr o1 vgnd vgnd sky130_fd_sc_hd__inv_1}}
 
 test study-wire-missing-port {a .subckt line without VNB fails} -body {
-    set ports [ufpac::study::netlist_ports [file join $cases inv_no_vnb.spice] sky130_fd_sc_hd__inv_1]
+    set ports [ufpac::char::netlist_ports [file join $cases inv_no_vnb.spice] sky130_fd_sc_hd__inv_1]
     ufpac::study::deck_text [job $ports] $xor_paths
 } -returnCodes error -result {the .subckt line of sky130_fd_sc_hd__inv_1 has no port VNB}
 
@@ -58,17 +58,17 @@ test study-wire-extra-port {a port that the study does not wire fails} -body {
 } -returnCodes error -result {the .subckt line of inv has port EN, which the study does not wire}
 
 test study-wire-twice {a .subckt line that names a port twice fails} -body {
-    set ports [ufpac::study::netlist_ports [file join $cases inv_twice.spice] sky130_fd_sc_hd__inv_1]
+    set ports [ufpac::char::netlist_ports [file join $cases inv_twice.spice] sky130_fd_sc_hd__inv_1]
     ufpac::study::wire inv $ports {A in Y out VGND vgnd VNB vgnd VPB vpwr VPWR vpwr}
 } -returnCodes error -match glob -result {the .subckt line of inv names a port twice: *}
 
 test study-subckt-garbled {a garbled .subckt line fails} -body {
-    ufpac::study::netlist_ports [file join $cases inv_garbled.spice] sky130_fd_sc_hd__inv_1
+    ufpac::char::netlist_ports [file join $cases inv_garbled.spice] sky130_fd_sc_hd__inv_1
 } -returnCodes error -match glob -result {garbled .subckt line in *inv_garbled.spice: .subckt sky130_fd_sc_hd__inv_1(A*}
 
 test study-subckt-absent {a netlist without the subcircuit fails} -body {
-    ufpac::study::netlist_ports [file join $cases inv_reordered.spice] nokit_inv_1
-} -returnCodes error -match glob -result {no .subckt nokit_inv_1 in *inv_reordered.spice}
+    ufpac::char::netlist_ports [file join $cases inv_reordered.spice] nokit_inv_1
+} -returnCodes error -match glob -result {*inv_reordered.spice has no .subckt line for nokit_inv_1}
 
 # diffusion inputs
 

@@ -219,7 +219,7 @@ test doc-missing-run {a cell without results at a corner fails} -body {
 test doc-row-mismatch {a row figure that is not the worse of its lines fails} -body {
     set path [file join [makeDirectory doc_mismatch] results.txt]
     set text [ufpac::study::read_text [file join $cases paths tt ptxor2_1 results.txt]]
-    ufpac::checks::write_file $path [string map {"A_Blo 19.46 10.48" "A_Blo 10.36 10.48"} $text]
+    ufpac::char::write_file $path [string map {"A_Blo 19.46 10.48" "A_Blo 10.36 10.48"} $text]
     ufpac::checks::read_results $path
 } -returnCodes error -match glob -result {row A_Blo of * gives worse 10.36, its lines 19.46}
 
