@@ -554,7 +554,7 @@ proc ufpac::study::difference {sta spice} {
 }
 
 # The worse of signed differences: the largest magnitude, and of two equal magnitudes the
-# negative one, where STA is optimistic.
+# negative one, where STA gives less delay than ngspice.
 proc ufpac::study::worse {values} {
     if {[llength $values] == 0} {
         error "no difference to pick from"

@@ -490,8 +490,9 @@ was corrected.
        circuit), or keeps its row open with the figure.
      - The study's spec rows at tt and ss, with the kit's inv_1 and buf_1 characterised by our
        characteriser (``make study-drivers``). With the first circuits STA was 8.8 to 13.8 %
-       optimistic on tgmux2_1's S and the XOR cells' B with a diffusion input held, and 17.4 to
-       19.5 % pessimistic when the XOR cells' A switched. Buffered diffusion inputs brought every
+       optimistic on tgmux2_1's S and the XOR cells' B with a diffusion input held. When the XOR
+       cells' A switched it gave 17.4 to 19.5 % more delay than ngspice, which is safe for setup
+       and optimistic for hold. Buffered diffusion inputs brought every
        row within 4 % at schematic level. tgmux2_1 was redrawn that way on its 8 sites and now
        comes within 3.1 %, as does gdiand2_1, whose inputs drive gates alone. The buffered XOR
        and XNOR do not fit 7 sites (``doc/sizing/README.md``), so their four rows stay open.

@@ -131,7 +131,7 @@ test study-worse-orders {the largest magnitude wins in either order} -body {
         [ufpac::study::worse {7.25 -3.5}] [ufpac::study::worse {-3.5 7.25}]
 } -result {-7.25 -7.25 7.25 7.25}
 
-test study-worse-tie {of equal magnitudes the optimistic one wins in either order} -body {
+test study-worse-tie {of equal magnitudes the negative one wins in either order} -body {
     list [ufpac::study::worse {4 -4}] [ufpac::study::worse {-4 4}]
 } -result {-4 -4}
 

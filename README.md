@@ -37,7 +37,7 @@ signoff itself always judges the cells listed in `signoff/ufpac.toml`, so a `mak
 
 ## Characterisation
 
-The Liberty in `liberty/` comes from our own ngspice runs on the netlists that `signoff extract` writes, the same ones signoff's arcs check simulates again. `char/char.tcl CELL CORNER` writes one deck for a cell and corner that sweeps every arc over 7 by 7 tables in one ngspice session on one thread, with every input an ideal source and a straight input ramp. The tables take the kit counterpart's own transitions and loads at that corner from the kit's Liberty, and its thresholds (50 % for delay, 20 % and 80 % for slew). A pre-scan at the four corner points of each table picks the slowest side state, and only that state is swept. XOR and XNOR arcs, and the select of tgmux2_1, are split by `when` into their unate halves. gdiand2_1's arcs are also run from both starting levels of its pass node M, and the report says whether the two agree. Pin capacitance is charge over swing in the state that gives the largest value. The same transients give each arc's internal energy, the energy from VPWR and VPB less half the load's CV² at each output edge, so that a rise plus a fall is the supply energy less CV² as signoff's arcs check takes it. An input that can move while the output stands still has its own internal power. Leakage is the power of a DC operating point in every input state, and the cell's leakage is their mean.
+The Liberty in `liberty/` comes from our own ngspice runs on the netlists that `signoff extract` writes, the same ones signoff's arcs check simulates again. It covers tt (1.8 V, 25 C) and ss (1.6 V, 100 C) only. At 1.6 V the cells are slower at -40 C than the ss Liberty says, as the kit's own cells are, so a chip that must run below 25 C has no Liberty here. `char/char.tcl CELL CORNER` writes one deck for a cell and corner that sweeps every arc over 7 by 7 tables in one ngspice session on one thread, with every input an ideal source and a straight input ramp. The tables take the kit counterpart's own transitions and loads at that corner from the kit's Liberty, and its thresholds (50 % for delay, 20 % and 80 % for slew). A pre-scan at the four corner points of each table picks the slowest side state, and only that state is swept. XOR and XNOR arcs, and the select of tgmux2_1, are split by `when` into their unate halves. gdiand2_1's arcs are also run from both starting levels of its pass node M, and the report says whether the two agree. Pin capacitance is charge over swing in the state that gives the largest value. The same transients give each arc's internal energy, the energy from VPWR and VPB less half the load's CV² at each output edge, so that a rise plus a fall is the supply energy less CV² as signoff's arcs check takes it. An input that can move while the output stands still has its own internal power. Leakage is the power of a DC operating point in every input state, and the cell's leakage is their mean.
 
     make extract   # signoff extract of the drawn cells into build/extracted/
     make char      # every cell at tt and ss, JOBS at a time, into build/char/
@@ -89,13 +89,13 @@ To use the library in an OpenROAD-flow-scripts design of your own on sky130hd, r
     export ADDITIONAL_LIBS = $(UFPAC)/liberty/ufpac__tt_025C_1v80.lib
     export ADDITIONAL_GDS = $(wildcard $(UFPAC)/build/gds/*.gds)
 
-`block/config.mk` is the worked example. The platform times at tt alone, so `liberty/ufpac__ss_100C_1v60.lib` is for your own OpenSTA runs at ss, as `block/timing.tcl` does. With our Liberty in ADDITIONAL_LIBS, synthesis may map logic onto our cells. In a probe on 2026-12-21, an 8-bit registered mux, XOR and AND taken through the flow's synthesis step with these variables came out with eight tgmux2_1 for the mux. List our cells in DONT_USE_CELLS to keep them where you instantiate them. Note that OpenSTA sees a driver of one of our diffusion inputs only through that pin's capacitance. The next section says how far that can be trusted.
+`block/config.mk` is the worked example. The platform times at tt alone, so `liberty/ufpac__ss_100C_1v60.lib` is for your own OpenSTA runs at ss, as `block/timing.tcl` does. It covers 100 C alone and is no slow corner for a chip that must run below 25 C, as Characterisation explains. With our Liberty in ADDITIONAL_LIBS, synthesis may map logic onto our cells. In a probe on 2026-12-21, an 8-bit registered mux, XOR and AND taken through the flow's synthesis step with these variables came out with eight tgmux2_1 for the mux. List our cells in DONT_USE_CELLS to keep them where you instantiate them. Note that OpenSTA sees a driver of one of our diffusion inputs only through that pin's capacitance. The next section says how far that can be trusted.
 
 ## Diffusion-input study
 
 The A inputs of ptxor2_1 and ptxnor2_1 reach the source or drain of a pass device, so the cell that drives such a pin sees the pass node and the gates behind it through the pass gate's resistance. Our Liberty is measured with ideal sources, as signoff's arcs check measures it again, and OpenSTA sees the driver and any holder of such a pin only through the pin's capacitance. The study holds OpenSTA to 10 % of ngspice on short paths built from kit cells. `block/paths.tcl` finds the diffusion inputs in each schematic and builds, for every Liberty arc of every input, a path in which a kit inv_1 driven by a 50 ps ramp switches that input, kit inv_1 cells hold the other inputs at the levels the arc's `when` needs (a free input at both levels), and a kit inv_1 loads the output. All parts come from `signoff extract`. ngspice simulates the paths of a cell in one session, and OpenSTA times the same paths twice, with our own characterisation of the kit's inv_1 and buf_1 (the study Liberty, which `make study-drivers` writes into `build/study/liberty/` with the characteriser's `-to` and `-prefix` options) and with the kit's shipped Liberty.
 
-Every drawn cell is studied, so tgmux2_1 and gdiand2_1, whose inputs drive gates alone, show how close the method comes without a diffusion input (within 3.1 % at tt and ss). signoff runs the study as one command bench a cell (`tclsh block/study.tcl CELL`, listed in `signoff/study.toml`, which `block/entries.tcl` writes), and a spec row for each arc holds the worse edge's difference to 10 % at tt and ss. `make study` runs the same paths outside signoff and writes `doc/diffusion_inputs.md`, which gives the method, every path at both corners with both STA figures, and the design changes tried, and `make study-check` (part of `make test`) simulates one path again with a separate deck and works its two STA stages from the Liberty tables. Four of the fourteen rows miss today, all of ptxor2_1 and ptxnor2_1, and each stands in `signoff/pending` with its figures. When B switches while a kit inv_1 holds A high, the holder must charge the pass node, so STA is 10.6 to 13.8 % optimistic. When A switches, the driver sees the 7 fF pin through the pass gate and is faster than its table says, so STA is 17.4 to 19.5 % pessimistic. tgmux2_1 missed the same way on S (up to 13.2 % optimistic at ss) until A0 and A1 were buffered inside the cell, on the same 8 sites. The buffered XOR and XNOR meet 10 % at schematic level but do not fit their 7-site goal (`doc/sizing/README.md`).
+Every drawn cell is studied, so tgmux2_1 and gdiand2_1, whose inputs drive gates alone, show how close the method comes without a diffusion input (within 3.1 % at tt and ss). signoff runs the study as one command bench a cell (`tclsh block/study.tcl CELL`, listed in `signoff/study.toml`, which `block/entries.tcl` writes), and a spec row for each arc holds the worse edge's difference to 10 % at tt and ss. `make study` runs the same paths outside signoff and writes `doc/diffusion_inputs.md`, which gives the method, every path at both corners with both STA figures, and the design changes tried, and `make study-check` (part of `make test`) simulates one path again with a separate deck and works its two STA stages from the Liberty tables. Four of the fourteen rows miss today, all of ptxor2_1 and ptxnor2_1, and each stands in `signoff/pending` with its figures. When B switches while a kit inv_1 holds A high, the holder must charge the pass node, so STA is 10.6 to 13.8 % optimistic. A weaker holder, such as the output of ptxor2_1 as in the block, leaves STA more optimistic than that. When A switches, the driver sees the 7 fF pin through the pass gate and is faster than its table says, so STA gives 17.4 to 19.5 % more delay than ngspice, which is safe for setup and optimistic for hold. tgmux2_1 missed the same way on S (up to 13.2 % optimistic at ss) until A0 and A1 were buffered inside the cell, on the same 8 sites. The buffered XOR and XNOR meet 10 % at schematic level but do not fit their 7-site goal (`doc/sizing/README.md`).
 
 
 ## QA kit

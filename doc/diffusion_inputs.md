@@ -7,7 +7,7 @@ When the pass device of a diffusion input conducts, the input's driver charges t
 
 Every timing arc of a cell's Liberty gives a path, and an input that the arc's `when` leaves free is taken at both levels, one path each. The switching input is driven by a kit sky130_fd_sc_hd__inv_1, whose input is a ramp of 50 ps (20 to 80 %). Every other input is held by a kit sky130_fd_sc_hd__inv_1 at the level of the `when`. A gate input thus always switches while kit cells hold the diffusion inputs. The output drives a kit sky130_fd_sc_hd__inv_1 as load. Our cells and the kit sky130_fd_sc_hd__inv_1 are netlists from `signoff extract`. The delay runs from the ramp's 50 % crossing to the cell output's 50 % crossing, for a rising and a falling edge of the cell's input.
 
-ngspice simulates all paths of a cell and corner in one deck, and OpenSTA times the same instances from a Verilog netlist. OpenSTA reads our Liberty for our cells and, for the kit cells, the study Liberty, which is our own characterisation of the kit sky130_fd_sc_hd__inv_1 on its extracted netlist (`make study-drivers`). The difference between STA and ngspice then reflects our cell's model alone, and it is the spec figure. The kit's shipped Liberty is run beside it for comparison. A difference is (STA - ngspice) / ngspice, and a negative one means that STA is optimistic. A row of the table is an arc with its `when`, and its figure is the worse of its paths and edges (the largest magnitude, the negative one on a tie). The spec rows of `signoff/study.toml` hold that figure to 10 % at every corner studied.
+ngspice simulates all paths of a cell and corner in one deck, and OpenSTA times the same instances from a Verilog netlist. OpenSTA reads our Liberty for our cells and, for the kit cells, the study Liberty, which is our own characterisation of the kit sky130_fd_sc_hd__inv_1 on its extracted netlist (`make study-drivers`). The difference between STA and ngspice then reflects our cell's model alone, and it is the spec figure. The kit's shipped Liberty is run beside it for comparison. A difference is (STA - ngspice) / ngspice. A negative one means that STA gives less delay than ngspice, which is optimistic for setup, and a positive one is optimistic for hold. A row of the table is an arc with its `when`, and its figure is the worse of its paths and edges (the largest magnitude, the negative one on a tie). The spec rows of `signoff/study.toml` hold that figure to 10 % at every corner studied.
 
 The corners are tt (1.8 V, 25 C) and ss (1.6 V, 100 C). `block/paths.tcl` plans the paths and writes their deck and netlist, and `block/study.tcl` runs them.
 
