@@ -1,6 +1,6 @@
 # Sizing study: inputs on diffusion
 
-The pass-input study of `block/study.tcl` misses its 10 % bar on three kinds of row. In tgmux2_1 the S rows come out optimistic, because the inv_1 that holds A0 or A1 has to charge the pass node M when S switches, and the Liberty was characterised with ideal sources on every input. In ptxor2_1 and ptxnor2_1 the B rows with A held are optimistic for the same reason. In their A rows STA gives more delay than ngspice, which is safe for setup and optimistic for hold, because about 7 fF of A's pin capacitance sits behind a transmission gate, so the driving inv_1 is faster in ngspice than its table at that load. We looked for circuit changes that bring every row within 10 % at tt and ss, and judged each against the area goal, which is the kit counterpart's width.
+The pass-input study of `block/study.tcl` misses its 10 % bar on three kinds of row. In tgmux2_1 the S rows come out optimistic, because the inv_1 that holds A0 or A1 has to charge the pass node M when S switches, and the Liberty was characterised with ideal sources on every input. In ptxor2_1 and ptxnor2_1 the B rows with A held are optimistic for the same reason. In their A rows STA gives more delay than ngspice, which is safe for setup and optimistic for hold. About 7 fF of A's pin capacitance sits behind a transmission gate, so the driving inv_1 is faster in ngspice than its table at that load. We looked for circuit changes that bring every row within 10 % at tt and ss, and judged each against the area goal, which is the kit counterpart's width.
 
 ## Circuits
 
